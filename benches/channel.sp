@@ -7,9 +7,11 @@ indigo-redox whole channel, cell currents over +-500 nA with logic ripple
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=52.2u
+.param record_start=59.7u
 .param level=40u
 .param ripple_phase=0
+.param cdl=1n
+.param scale={1n/cdl}
 
 * supplies, ripple on AVDD through 1 ohm and 1 nH
 * supplies and references rise from zero, so the operating point is the unpowered one
@@ -28,28 +30,32 @@ rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
-* slopes of 1 nF Cdl current +250, -250, +500, -500 and 0 nA, four conversions each
+* Cdl currents of +250, -250, +500, -500 and 0 nA, four conversions each; the slopes
+* scale with 1/cdl, so every electrode sees the same currents
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
-+ {record_start+level} 1.26
++ {record_start+level} {1.25+0.01*scale}
 + {record_start+2*level} 1.25
-+ {record_start+3*level} 1.27
++ {record_start+3*level} {1.25+0.02*scale}
 + {record_start+4*level} 1.25
 + {record_start+5*level} 1.25)
 rvsrc vsrc_source vsrc 1k
 
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
 vwe_sense we we_cell 0
-xcell ce re we_cell randles_cell cdl=1n
+xcell ce re we_cell randles_cell cdl={cdl}
 cvout vout 0 5p
-xreplica vsrc vref randles_replica
+* the replica takes its command from the sources, as the user gives it
+xreplica vsrc_source vref_source randles_replica cdl={cdl}
+* a second replica on the pins, for comparison only
+xreplica_pins vsrc vref randles_replica cdl={cdl}
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica)
-tran 20n 262u
-write channel.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica)
+save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+tran 20n 269.5u
+write channel.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

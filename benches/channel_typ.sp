@@ -7,7 +7,7 @@ indigo-redox whole channel, triangle record at typical
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=52.2u
+.param record_start=59.7u
 .param ripple_phase=0
 
 * supplies, ripple on AVDD through 1 ohm and 1 nH
@@ -35,15 +35,18 @@ xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
 vwe_sense we we_cell 0
 xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
-xreplica vsrc vref randles_replica
+* the replica takes its command from the sources, as the user gives it
+xreplica vsrc_source vref_source randles_replica
+* a second replica on the pins, for comparison only
+xreplica_pins vsrc vref randles_replica
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica)
-tran 20n 465u
-write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica)
+save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+tran 20n 472.5u
+write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -35,7 +35,7 @@ cdl n we {cdl}
 * holds the reset operating point below 1 Hz while integrating, shunted by the switch in reset
 lhold we int_fb 1e9
 
-* open-loop gain across the output range, one copy per level
+* open-loop gain across the whole output swing at ff (VREF +-0.52 V), one copy per level
 vgain avdd_gsrc 0 {vdd}
 rgain avdd_gsrc avdd_gl 1
 lgain avdd_gl avdd_g 1n
@@ -49,11 +49,11 @@ cac in acin 1
 eservo servo 0 vol='v(out) - vset + 1.25'
 cload out 0 10p
 .ends gain_cell
-xg1 avdd_g gref acin gain_cell vset=0.78
+xg1 avdd_g gref acin gain_cell vset=0.73
 xg2 avdd_g gref acin gain_cell vset=1.0
 xg3 avdd_g gref acin gain_cell vset=1.25
 xg4 avdd_g gref acin gain_cell vset=1.5
-xg5 avdd_g gref acin gain_cell vset=1.72
+xg5 avdd_g gref acin gain_cell vset=1.77
 
 .options method=gear reltol=1e-4
 .save v(int_out) v(vref) i(vprobe) v(xg1.out) v(xg2.out) v(xg3.out) v(xg4.out) v(xg5.out)

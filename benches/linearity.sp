@@ -5,7 +5,7 @@ indigo-redox readout linearity, nine cell currents over +-500 nA
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=52.2u
+.param record_start=59.7u
 .param level=20u
 .param step={level*0.125e3}
 
@@ -41,13 +41,17 @@ bcounter ce 0 v=2*v(vref_source)-v(vsrc_source)
 vce_sense ce ce_cell 0
 
 xcontrol avdd dvdd 0 clk pd valid loop_d rst_d park_d az_d sh_d
-+ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh indigo_control
-xreadout avdd 0 dvdd vref we vout rst_d park_d az_d sh_d ib_int ib_cds ib_sh indigo_readout
++ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh bias_en bias_enb over indigo_control
+xreadout avdd 0 dvdd vref we vout rst_d park_d az_d sh_d ib_int ib_cds ib_sh
++ bias_en bias_enb over indigo_readout
 xw_we we 0 cparasitic c=100f
 vwe_sense we we_cell 0
 xcell ce_cell ce_cell we_cell randles_cell cdl=1n
 cvout vout 0 5p
-xreplica vsrc vref randles_replica
+* the replica takes its command from the sources, as the user gives it
+xreplica vsrc_source vref_source randles_replica
+* a second replica on the pins, for comparison only
+xreplica_pins vsrc vref randles_replica
 
 * the potentiostat's bias loads
 xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
@@ -59,8 +63,8 @@ xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica)
-tran 20n 240u
-write linearity.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica)
+save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+tran 20n 247.5u
+write linearity.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

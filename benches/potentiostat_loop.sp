@@ -73,15 +73,37 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 
-* a loop that never crosses unity reads as zero margin
+* worst margin over every unity crossing; a loop that never crosses reads as zero margin
+let mag = abs(loop)
+let npts = length(mag)
+let pm = 999
 let ugf = 0
-let phase_ugf = -180
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_ugf find loop_phase when loop_db=0 fall=1
-meas ac gain_dc find loop_db at=10m
-let pm = 180 + phase_ugf
+let crossings = 0
+let k = 1
+while k < npts
+  let m0 = mag[k-1]
+  let m1 = mag[k]
+  if ((m0 - 1)*(m1 - 1) le 0) & (m0 ne m1)
+    let w = (m0 - 1)/(m0 - m1)
+    let fx = frequency[k-1]*exp(w*ln(real(frequency[k])/real(frequency[k-1])))
+    let px = loop_phase[k-1] + w*(loop_phase[k] - loop_phase[k-1])
+    let px = px - 360*floor((px + 180)/360)
+    let here = 180 - abs(px)
+    let crossings = crossings + 1
+    if here lt pm
+      let pm = here
+      let ugf = real(fx)
+    end
+  end
+  let k = k + 1
+end
+if pm gt 360
+  let pm = 0
+end
 echo "ugf_hz = $&ugf"
 echo "pm_deg = $&pm"
+echo "unity_crossings = $&crossings"
+meas ac gain_dc find loop_db at=10m
 
 * a0 from the loop gain and the 1/2 of the summing network
 let a0 = gain_dc + 20*log10(2)

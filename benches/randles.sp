@@ -8,10 +8,10 @@ rct double_layer we 1meg
 .ends randles_cell
 
 * the replica carries the current that the commanded potential drives through an ideal cell
-.subckt randles_replica vsrc vref
+.subckt randles_replica vsrc vref cdl=1n
 ecommand command 0 vsrc vref 1
 vreplica command sense 0
-cdl sense double_layer 1n
+cdl sense double_layer {cdl}
 rct sense double_layer 1meg
 rs double_layer 0 1k
 .ends randles_replica

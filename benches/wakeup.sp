@@ -40,7 +40,8 @@ srest double_layer we_cell rest 0 rest_switch
 vrest rest 0 pwl(0 0 81u 0 81.01u 1 89u 1 89.01u 0)
 .model rest_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 cvout vout 0 5p
-xreplica vsrc vref randles_replica
+* the replica takes its command from the sources, as the user gives it
+xreplica vsrc_source vref_source randles_replica
 
 .options method=gear reltol=1e-3
 .control

@@ -5,6 +5,8 @@ Each held sample is judged against the charge of the replica cell over its own w
 """
 
 import argparse
+import contextlib
+import io
 import os
 import sys
 from dataclasses import dataclass
@@ -216,15 +218,19 @@ def channel(path, supply_current=None, vectors=None, figure="error_pct_fs"):
     return conversions, settling, residuals
 
 
-def ripple(path, readout="xdut.xreadout"):
-    """Input-referred shift at 100 nA with the ripple at two phases a quarter period apart."""
-    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", "v(vout)", VECTORS["current"])
+def ripple(path, readout="xdut.xreadout", gates=4, current=VECTORS["current"]):
+    """Input-referred shift at 100 nA in each gated ripple segment, against the clean segment before them."""
+    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", "v(vout)", current)
     corners = record_corners(data, time, VECTORS)
-    first_on = crossings(time, rawfile.column(data, "v(gate_first)"), 0.5, rising=True)
-    second_on = crossings(time, rawfile.column(data, "v(gate_second)"), 0.5, rising=True)
-    if first_on.size != 1 or second_on.size != 1:
-        raise MeasurementError("each ripple gate must switch on exactly once")
-    boundaries = [corners[0], first_on[0], second_on[0]]
+    boundaries = [corners[0]]
+    for index in range(gates):
+        on = crossings(time, rawfile.column(data, f"v(gate_{index})"), 0.5, rising=True)
+        if on.size != 1:
+            raise MeasurementError(f"ripple gate {index} must switch on exactly once")
+        boundaries.append(float(on[0]))
+    if np.any(np.diff(boundaries) <= 0):
+        raise MeasurementError("the ripple gates must switch on in order, after the record starts")
+    boundaries.append(float(time[-1]))
 
     def segment(start, stop):
         chosen = [c for c in conversions if c.s1 > start and c.s2 < stop]
@@ -240,8 +246,6 @@ def ripple(path, readout="xdut.xreadout"):
     if len(quiet) < 2:
         raise MeasurementError("fewer than two conversions before the 100 nA segment")
     clean = segment(boundaries[0], boundaries[1])
-    first = segment(boundaries[1], boundaries[2])
-    second = segment(boundaries[2], time[-1])
 
     def mean(selection, attribute):
         return float(np.mean([getattr(c, attribute) for c in selection]))
@@ -252,13 +256,14 @@ def ripple(path, readout="xdut.xreadout"):
     def error(selection):
         return float(np.mean([(c.vout - offset) / gain - c.current for c in selection]))
 
-    shift_first = error(first) - error(clean)
-    shift_second = error(second) - error(clean)
+    shifts = []
+    for index in range(gates):
+        shift = error(segment(boundaries[index + 1], boundaries[index + 2])) - error(clean)
+        report(f"shift_{index}_na", shift * 1e9)
+        shifts.append(shift)
     report("current_na", mean(clean, "current") * 1e9)
-    report("shift_first_na", shift_first * 1e9)
-    report("shift_second_na", shift_second * 1e9)
-    report("shift_na", np.hypot(shift_first, shift_second) * 1e9)
-    return shift_first, shift_second
+    report("shift_na", abs(worst(shifts)) * 1e9)
+    return shifts
 
 
 def wakeup(path, readout="xdut.xreadout"):
@@ -309,24 +314,156 @@ def wakeup(path, readout="xdut.xreadout"):
     return times, errors
 
 
+def memory(path):
+    """Fit vout = offset + gain * (I + memory * I_previous) over conversions that alternate in sign."""
+    data, time, conversions = load(path, VECTORS["az"], VECTORS["sh"], VECTORS["vout"], VECTORS["current"])
+    corners = record_corners(data, time, VECTORS)
+    for conversion in conversions:
+        if np.any((corners > conversion.s1) & (corners < conversion.s2)):
+            raise MeasurementError(f"a corner of the command falls inside the window at {conversion.s1:.4e} s")
+    pairs = [(previous, present) for previous, present in zip(conversions, conversions[1:]) if present.s2 > corners[0]]
+    if len(pairs) < 6:
+        raise MeasurementError(f"{len(pairs)} conversions after the record starts, six or more expected")
+    present = np.array([pair[1].current for pair in pairs])
+    previous = np.array([pair[0].current for pair in pairs])
+    vouts = np.array([pair[1].vout for pair in pairs])
+    alternations = np.count_nonzero(np.sign(present) * np.sign(previous) < 0)
+    if alternations < 4:
+        raise MeasurementError(f"the current changes sign {alternations} times from one conversion to the next, four or more expected")
+    design = np.column_stack((np.ones_like(present), present, previous))
+    (offset, gain, carried), *_ = np.linalg.lstsq(design, vouts, rcond=None)
+    residuals = (vouts - design @ np.array([offset, gain, carried])) / gain
+    for (_, conversion), error in zip(pairs, residuals):
+        print(f"conversion at S1 {conversion.s1 * 1e6:.3f} us: {conversion.current * 1e9:+.2f} nA, VOUT {conversion.vout:.5f} V, residual {percent_fs(error):+.3f} %FS")
+    report("gain_mv_per_na", gain * 1e-6)
+    report("memory_pct", abs(100.0 * carried / gain))
+    report("residual_pct_fs", abs(percent_fs(worst(residuals))))
+    return carried / gain
+
+
+def plateaus(time, stimulus, pd):
+    """Intervals over which the command holds still with PD low, each opened when it settles.
+
+    A change of the command while PD is asserted reaches the cell at the release, so such a
+    plateau opens at the release.
+    """
+    level = 0.5 * np.max(pd)
+    releases = crossings(time, pd, level, rising=False)
+    asserts = crossings(time, pd, level, rising=True)
+    if releases.size == 0:
+        raise MeasurementError("PD is never released")
+    distinct = np.concatenate(([True], np.diff(time) > 0))
+    time, stimulus, pd = time[distinct], stimulus[distinct], pd[distinct]
+    slope = np.diff(stimulus) / np.diff(time)
+    moving = np.abs(slope) > 1.0
+    settles = time[1:-1][moving[:-1] & ~moving[1:]]
+    starts = time[1:-1][~moving[:-1] & moving[1:]]
+
+    def asserted(moment):
+        return bool(np.interp(moment, time, pd) > level)
+
+    opens = [t for t in settles if t > releases[0] and not asserted(t)] + list(releases[1:])
+    closes = list(starts) + list(asserts) + [time[-1]]
+    intervals = []
+    for start in sorted(opens):
+        stop = min(t for t in closes if t > start)
+        intervals.append((float(start), float(stop)))
+    return intervals
+
+
+def step(path, delay=50e-6):
+    """Cell potential and held output from 50 us after each settling of the command."""
+    data = rawfile.read(path)
+    time = rawfile.column(data, "time")
+    pd = rawfile.column(data, "v(pd)")
+    vout = rawfile.column(data, "v(vout)")
+    valid = rawfile.column(data, "v(valid)")
+    command = rawfile.column(data, "v(vsrc_source)") - rawfile.column(data, "v(vref_source)")
+    cell = rawfile.column(data, "v(we)") - rawfile.column(data, "v(re)")
+    current = rawfile.column(data, VECTORS["current"])
+
+    intervals = plateaus(time, rawfile.column(data, "v(vsrc_source)"), pd)
+    if len(intervals) < 3:
+        raise MeasurementError(f"{len(intervals)} settled commands in the record, three or more expected")
+    rises = crossings(time, valid, 0.5 * np.max(valid), rising=True)
+
+    cell_errors, finals, judged, currents, valid_delays = [], [], [], [], []
+    for start, stop in intervals:
+        judge = start + delay
+        if stop - judge < 20e-6:
+            raise MeasurementError(f"the command settled at {start:.4e} s holds for under {delay + 20e-6:.1e} s")
+        late = (time >= judge) & (time <= stop)
+        cell_errors.append(float(np.max(np.abs(cell[late] - command[late]))))
+        judged.append(float(np.interp(judge, time, vout)))
+        finals.append(float(np.interp(stop - 100e-9, time, vout)))
+        settled = (time >= stop - 10e-6) & (time <= stop)
+        currents.append(float(np.mean(current[settled])))
+        after = rises[(rises > start) & (rises < stop)]
+        valid_delays.append(float(after[0] - start) if after.size else float("nan"))
+
+    currents = np.array(currents)
+    finals = np.array(finals)
+    if np.ptp(currents) < FULL_SCALE:
+        raise MeasurementError("the settled commands must reach both ends of the range")
+    gain = (finals[np.argmax(currents)] - finals[np.argmin(currents)]) / np.ptp(currents)
+    errors = [(value - final) / gain for value, final in zip(judged, finals)]
+    for (start, _), cell_error, error, delay_valid in zip(intervals, cell_errors, errors, valid_delays):
+        print(
+            f"settled at {start * 1e6:.3f} us: cell potential within {cell_error * 1e3:.2f} mV, "
+            f"held output {percent_fs(error):+.3f} %FS, VALID after {delay_valid * 1e6:.2f} us"
+        )
+    if any(np.isnan(valid_delays)):
+        raise MeasurementError("VALID does not rise after every settled command")
+    report("cell_error_mv", max(cell_errors) * 1e3)
+    report("output_error_pct_fs", abs(percent_fs(worst(errors))))
+    report("t_valid_us", max(valid_delays) * 1e6)
+    return cell_errors, errors
+
+
+def measure(bench, path, readout, supply=None, current=VECTORS["current"]):
+    if bench == "wakeup":
+        wakeup(path, readout=readout)
+    elif bench == "step":
+        step(path)
+    elif bench == "memory":
+        memory(path)
+    elif bench == "ripple":
+        ripple(path, readout=readout, current=current)
+    else:
+        vectors = {"az": f"v({readout}.az)", "sh": f"v({readout}.sh)", "current": current}
+        figure = "inl_pct_fs" if bench == "linearity" else "error_pct_fs"
+        channel(path, supply_current=supply, vectors=vectors, figure=figure)
+
+
+MAIN_FIGURES = {"channel_typ": "error_pct_fs", "channel": "error_pct_fs", "linearity": "inl_pct_fs", "ripple": "shift_na"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m indigo_redox.measure")
-    parser.add_argument("bench", choices=["channel_typ", "channel", "linearity", "ripple", "wakeup"])
+    parser.add_argument("bench", choices=["channel_typ", "channel", "linearity", "ripple", "wakeup", "step", "memory"])
     parser.add_argument("rawfiles", nargs="*", help="default: the bench's rawfiles in $SIGNOFF_DIR")
     parser.add_argument("--supply", help="vector of the AVDD source current, for iavdd_ma")
     parser.add_argument("--readout", default="xdut.xreadout", help="instance path of the readout wrapper")
+    parser.add_argument(
+        "--pins-replica",
+        help="current of a second replica driven from the VSRC and VREF pins; its figure is printed with the prefix pins_replica_",
+    )
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     paths = arguments.rawfiles or [folder / f"{arguments.bench}.raw"]
     try:
-        if arguments.bench == "wakeup":
-            wakeup(paths[0], readout=arguments.readout)
-        elif arguments.bench == "ripple":
-            ripple(paths[0], readout=arguments.readout)
-        else:
-            vectors = {"az": f"v({arguments.readout}.az)", "sh": f"v({arguments.readout}.sh)"}
-            figure = "inl_pct_fs" if arguments.bench == "linearity" else "error_pct_fs"
-            channel(paths[0], supply_current=arguments.supply, vectors=vectors, figure=figure)
+        measure(arguments.bench, paths[0], arguments.readout, supply=arguments.supply)
+        if arguments.pins_replica:
+            if arguments.bench not in MAIN_FIGURES:
+                raise MeasurementError(f"the bench {arguments.bench} has no replica figure to compare")
+            figure = MAIN_FIGURES[arguments.bench]
+            buffer = io.StringIO()
+            with contextlib.redirect_stdout(buffer):
+                measure(arguments.bench, paths[0], arguments.readout, current=arguments.pins_replica)
+            lines = [line for line in buffer.getvalue().splitlines() if line.startswith(f"{figure} = ")]
+            if len(lines) != 1:
+                raise MeasurementError(f"the replica on the pins gave no {figure}")
+            print(f"pins_replica_{lines[0]}")
     except (MeasurementError, rawfile.RawfileError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

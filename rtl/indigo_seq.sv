@@ -16,6 +16,7 @@ module indigo_seq #(
     input  logic clk,
     input  logic pd,
     input  logic bias_ok,
+    input  logic over,
     output logic bias_en,
     output logic loop_closed,
     output logic rst,
@@ -30,24 +31,29 @@ module indigo_seq #(
   localparam int TickWidth = $clog2(FrameTicks);
   localparam int FrameWidth = $clog2(WarmFrames + 1);
 
-  // pd release and bias_ok synchronisers
+  // pd release, bias_ok and over synchronisers
   logic [1:0] release_sync;
   logic [1:0] bias_ok_sync;
+  logic [1:0] over_sync;
   logic       enabled;
   logic       bias_ready;
+  logic       over_seen;
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       release_sync <= 2'b00;
       bias_ok_sync <= 2'b00;
+      over_sync    <= 2'b00;
     end else begin
       release_sync <= {release_sync[0], 1'b1};
       bias_ok_sync <= {bias_ok_sync[0], bias_ok};
+      over_sync    <= {over_sync[0], over};
     end
   end
 
   assign enabled    = release_sync[1];
   assign bias_ready = bias_ok_sync[1];
+  assign over_seen  = over_sync[1];
 
   // wake-up and frame counters
   logic [ WakeWidth-1:0] wake_count;
@@ -57,6 +63,8 @@ module indigo_seq #(
   logic [ TickWidth-1:0] tick;
   logic [FrameWidth-1:0] frames;
   logic                  bias_lost;
+  logic                  overflow;
+  logic                  overflow_reset;
 
   // a loss of bias_ok once the loop is closed restarts the whole sequence
   assign bias_lost = running && !bias_ready;
@@ -69,6 +77,8 @@ module indigo_seq #(
       converting   <= 1'b0;
       tick         <= '0;
       frames       <= '0;
+      overflow     <= 1'b0;
+      overflow_reset <= 1'b0;
     end else if (!enabled || bias_lost) begin
       wake_count   <= '0;
       running      <= 1'b0;
@@ -76,6 +86,8 @@ module indigo_seq #(
       converting   <= 1'b0;
       tick         <= '0;
       frames       <= '0;
+      overflow     <= 1'b0;
+      overflow_reset <= 1'b0;
     end else if (!running) begin
       // the count stops at LoopTick until the bias is ready
       if (wake_count < WakeWidth'(LoopTick)) begin
@@ -91,7 +103,19 @@ module indigo_seq #(
       end
     end else begin
       tick <= tick + 1'b1;
-      if (tick == TickWidth'(FrameTicks - 1) && frames < FrameWidth'(WarmFrames)) begin
+
+      // An over-range returns the readout to its reset state until the next
+      // ResetOpenTick after it has gone, and the warm-up count starts again.
+      if (over_seen) begin
+        overflow <= 1'b1;
+      end else if (tick == TickWidth'(ResetOpenTick - 1)) begin
+        overflow <= 1'b0;
+      end
+      overflow_reset <= overflow && !(tick == TickWidth'(ResetOpenTick - 1) && !over_seen);
+
+      if (overflow) begin
+        frames <= '0;
+      end else if (tick == TickWidth'(FrameTicks - 1) && frames < FrameWidth'(WarmFrames)) begin
         frames <= frames + 1'b1;
       end
     end
@@ -131,6 +155,17 @@ module indigo_seq #(
                    (tick >= TickWidth'(ParkTick) && tick < TickWidth'(SampleTick));
       next_sh    = tick >= TickWidth'(TrackTick);
       next_valid = frames == FrameWidth'(WarmFrames) && tick < TickWidth'(TrackTick);
+
+      // over-range: SH holds and Cin parks at once, RST closes a tick later
+      if (overflow) begin
+        next_park  = 1'b1;
+        next_az    = 1'b1;
+        next_sh    = 1'b0;
+        next_valid = 1'b0;
+      end
+      if (overflow_reset) begin
+        next_rst = 1'b1;
+      end
     end
     if (bias_lost) begin
       next_bias_en = 1'b0;

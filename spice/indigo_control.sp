@@ -1,12 +1,12 @@
 .subckt indigo_control avdd dvdd vss clk pd valid loop_d rst_d park_d az_d sh_d
-+ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh
++ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh bias_en bias_enb over
 
 * clock entry
 xclock_buffer clk_buf clk dvdd vss sg13g2_buf_4
 
 * sequencer, its rtl under d_cosim; the deck defines the model indigo_seq_model
-asequencer_in [bias_ok pd clk_buf] [d_bias_ok d_pd d_clk] indigo_seq_in
-asequencer [d_bias_ok d_pd d_clk] [d_valid d_sh d_az d_park d_rst d_loop d_bias_en] indigo_seq_model
+asequencer_in [over bias_ok pd clk_buf] [d_over d_bias_ok d_pd d_clk] indigo_seq_in
+asequencer [d_over d_bias_ok d_pd d_clk] [d_valid d_sh d_az d_park d_rst d_loop d_bias_en] indigo_seq_model
 asequencer_out [d_valid d_sh d_az d_park d_rst d_loop d_bias_en]
 + [seq_valid seq_sh seq_az seq_park seq_rst seq_loop seq_bias_en] indigo_seq_out
 

@@ -5,6 +5,7 @@ module indigo_seq_reset_tb;
   logic clk = 1'b0;
   logic pd = 1'bx;
   logic bias_ok = 1'bx;
+  logic over = 1'bx;
   logic [6:0] outputs;
   int unknowns = 0;
   int checks = 0;
@@ -13,6 +14,7 @@ module indigo_seq_reset_tb;
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .over(over),
       .bias_en(outputs[0]),
       .loop_closed(outputs[1]),
       .rst(outputs[2]),
@@ -43,6 +45,7 @@ module indigo_seq_reset_tb;
 
     // bias_ok unknown while PD is held must not leak out
     bias_ok = 1'b0;
+    over = 1'b0;
     @(posedge clk);
     pd = 1'b0;
     for (int cycle = 0; cycle < 400; cycle++) begin

@@ -7,6 +7,7 @@ module indigo_seq_tb;
   logic clk = 1'b0;
   logic pd = 1'b1;
   logic bias_ok = 1'b0;
+  logic over = 1'b0;
   logic bias_en, loop_closed, rst, park, az, sh, valid;
   real  high_fraction = 0.5;
   bit   clock_running = 1'b1;
@@ -18,6 +19,7 @@ module indigo_seq_tb;
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .over(over),
       .bias_en(bias_en),
       .loop_closed(loop_closed),
       .rst(rst),
@@ -60,9 +62,10 @@ module indigo_seq_tb;
   // window length in clock periods, from the fall of AZ (S1) to the fall of SH (S2)
   int s1_cycle = -1;
   int windows = 0;
+  bit window_check = 1'b1;
   always @(negedge az) if (loop_closed) s1_cycle = cycle;
   always @(negedge sh) begin
-    if (s1_cycle >= 0) begin
+    if (s1_cycle >= 0 && window_check) begin
       windows++;
       if (cycle - s1_cycle != 16) fail($sformatf("window of %0d periods", cycle - s1_cycle));
     end
@@ -75,6 +78,7 @@ module indigo_seq_tb;
   task automatic restart(input real duty);
     pd = 1'b1;
     bias_ok = 1'b0;
+    over = 1'b0;
     high_fraction = duty;
     s1_cycle = -1;
     wait_cycles(4);
@@ -177,6 +181,60 @@ module indigo_seq_tb;
       if ({bias_en, loop_closed, rst, park, az, sh, valid} !== held) fail("outputs moved with the clock stopped");
       clock_running = 1'b1;
     end
+
+    // over-range inside a window returns the readout to reset until RST's next opening tick
+    restart(0.5);
+    bias_ok = 1'b1;
+    @(posedge clk);
+    pd = 1'b0;
+    rise_after(Valid, 300, valid_cycles);
+    wait_cycles(20);
+    over = 1'b1;
+    wait_cycles(3);
+    over = 1'b0;
+    wait_cycles(3);
+    #1;
+    if (!(rst && park && az) || sh || valid) fail("over-range did not return the readout to reset");
+    rise_after(Valid, 200, valid_cycles);
+    $display("over_valid_cycles = %0d", valid_cycles);
+    if (valid_cycles < 68 || valid_cycles > 72) fail($sformatf("VALID %0d periods after an over-range, about 70 expected", valid_cycles));
+
+    // over-range held for five frames keeps RST closed and VALID low throughout
+    wait_cycles(10);
+    over = 1'b1;
+    wait_cycles(5);
+    for (int held = 0; held < 160; held++) begin
+      @(posedge clk);
+      #1;
+      if (!rst || valid || sh) fail("RST opened or VALID rose during a held over-range");
+    end
+    over = 1'b0;
+    rise_after(Valid, 200, valid_cycles);
+    if (valid_cycles < 0) fail("no VALID after a held over-range ended");
+
+    // over-range while SH tracks: SH holds before AZ and RST move
+    wait_cycles(26);
+    window_check = 1'b0;
+    over = 1'b1;
+    wait_cycles(2);
+    over = 1'b0;
+    wait_cycles(2);
+    #1;
+    if (sh) fail("SH still tracking after an over-range");
+    wait_cycles(40);
+    window_check = 1'b1;
+
+    // over-range before the loop closes is ignored
+    restart(0.5);
+    bias_ok = 1'b1;
+    over = 1'b1;
+    @(posedge clk);
+    pd = 1'b0;
+    wait_cycles(40);
+    if (rst !== 1'b1 || valid) fail("over-range before the first frame changed the wake-up");
+    over = 1'b0;
+    rise_after(Valid, 200, valid_cycles);
+    if (valid_cycles < 0) fail("no VALID after an over-range during wake-up");
 
     // PD clears at once, without a clock
     clock_running = 1'b0;

@@ -126,3 +126,22 @@ def test_linearity_prints_its_own_figure(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "inl_pct_fs = " in printed
     assert "error_pct_fs = " not in printed.replace("pin_error_pct_fs", "").replace("settling_error_pct_fs", "")
+
+
+def test_replica_on_the_pins_prints_its_own_figure(tmp_path, capsys):
+    vectors = record(ramp)
+    vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START])
+    vectors["i(v.xreplica_pins.vreplica)"] = vectors["i(v.xreplica.vreplica)"] * (1 + 0.02 * np.sin(vectors["time"] / 7e-6))
+    path = write(tmp_path / "channel.raw", vectors)
+    assert measure.main(["channel", str(path), "--pins-replica", "i(v.xreplica_pins.vreplica)"]) == 0
+    printed = capsys.readouterr().out
+    lines = [line for line in printed.splitlines() if line.startswith("pins_replica_error_pct_fs = ")]
+    assert len(lines) == 1
+    assert float(lines[0].split("=")[1]) > 0.01
+
+
+def test_replica_on_the_pins_missing_fails(tmp_path):
+    vectors = record(ramp)
+    vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START])
+    path = write(tmp_path / "channel.raw", vectors)
+    assert measure.main(["channel", str(path), "--pins-replica", "i(v.xreplica_pins.vreplica)"]) == 1

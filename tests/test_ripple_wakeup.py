@@ -8,34 +8,46 @@ from synthetic import FRAME, PERIOD, record, write
 START = 8 * PERIOD
 
 
-def ripple_record(shift_first, shift_second):
-    """Two quiet frames, then 100 nA: three clean frames and three with each ripple phase."""
+def ripple_record(shifts):
+    """Two quiet frames, then 100 nA: three clean frames, then three with each ripple phase."""
     corner = START + 2 * FRAME + 10e-9
 
     def current(time):
         return np.where(time > corner, 100e-9, 0.0)
 
-    shifts = {frame: shift_first for frame in (6, 7)}
-    shifts.update({frame: shift_second for frame in (9, 10)})
-    vectors = record(current, frames=11, output_shift=shifts)
+    output_shifts = {}
+    for index, shift in enumerate(shifts):
+        output_shifts.update({frame: shift for frame in (6 + 3 * index, 7 + 3 * index)})
+    frames = 5 + 3 * len(shifts)
+    vectors = record(current, frames=frames, output_shift=output_shifts)
     time = vectors["time"]
     vectors["v(vsrc_source)"] = np.interp(time, [0, corner, time[-1]], [1.25, 1.25, 1.25 + 0.1e3 * (time[-1] - corner)])
-    vectors["v(gate_first)"] = np.where((time > corner + 3 * FRAME) & (time < corner + 6 * FRAME), 1.0, 0.0)
-    vectors["v(gate_second)"] = np.where(time > corner + 6 * FRAME, 1.0, 0.0)
+    for index in range(len(shifts)):
+        start = corner + 3 * (index + 1) * FRAME
+        stop = start + 3 * FRAME if index + 1 < len(shifts) else time[-1] + 1
+        vectors[f"v(gate_{index})"] = np.where((time > start) & (time < stop), 1.0, 0.0)
     return vectors
 
 
-@pytest.mark.parametrize("first, second", [(1.5e-9, -2.0e-9), (-2.0e-9, 1.5e-9)])
-def test_ripple_shift_is_the_root_sum_square_in_either_order(tmp_path, first, second):
-    path = write(tmp_path / "ripple.raw", ripple_record(first, second))
-    shift_first, shift_second = measure.ripple(path)
-    assert shift_first == pytest.approx(first, abs=1e-12)
-    assert shift_second == pytest.approx(second, abs=1e-12)
+@pytest.mark.parametrize(
+    "shifts",
+    [(1.5e-9, -2.0e-9, 0.5e-9, 1.0e-9), (-0.5e-9, 1.0e-9, -2.6e-9, 2.0e-9), (0.2e-9, 0.1e-9, -0.1e-9, 0.3e-9)],
+)
+def test_ripple_shift_is_the_largest_magnitude(tmp_path, shifts):
+    path = write(tmp_path / "ripple.raw", ripple_record(shifts))
+    measured = measure.ripple(path)
+    assert measured == pytest.approx(list(shifts), abs=1e-12)
+
+
+def test_ripple_prints_the_largest_magnitude(tmp_path, capsys):
+    path = write(tmp_path / "ripple.raw", ripple_record((1.0e-9, -2.6e-9, 2.0e-9, 0.0)))
+    measure.ripple(path)
+    assert "shift_na = 2.6\n" in capsys.readouterr().out
 
 
 def test_ripple_without_gates_fails(tmp_path):
-    vectors = ripple_record(1e-9, 1e-9)
-    vectors["v(gate_second)"] = np.zeros_like(vectors["time"])
+    vectors = ripple_record((1e-9, 1e-9, 1e-9, 1e-9))
+    vectors["v(gate_3)"] = np.zeros_like(vectors["time"])
     path = write(tmp_path / "ungated.raw", vectors)
     with pytest.raises(measure.MeasurementError):
         measure.ripple(path)
