@@ -1,19 +1,14 @@
-indigo-redox memory of the previous conversion, cell current alternating between +500 and -500 nA
-.include spice/indigo_redox.sp
+indigo-redox readout memory of the previous conversion, cell current alternating between +500 and -500 nA
 .include spice/indigo_control.sp
-.include spice/indigo_potentiostat.sp
 .include spice/indigo_readout.sp
 .include benches/randles.sp
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-* Every corner of the command lies 3.5 us after an S2, once RST has opened and
-* before S1, so each window holds one current and the next conversion sees the change.
-.param record_start=55.7u
+.param record_start=52.8u
 .param frame=10u
 .param step=5m
 
-* supplies, ripple on AVDD through 1 ohm and 1 nH
 * supplies and references rise from zero, so the operating point is the unpowered one
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
 vripple avdd_ripple avdd_source pulse(-15m 15m 0 1n 1n {0.5/3.3e6-1n} {1/3.3e6})
@@ -29,6 +24,9 @@ rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
+* Every corner of the command lies 0.6 us after an S2, as RST closes, so each window
+* holds one current. CE is driven from the bench, E = 1.25 V - V(ce), so the cell
+* current follows the command with Rs*Cdl alone, exactly as the replica does.
 * 1 nF Cdl current +500 nA for three conversions, alternating for six, -500 nA for three
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
 + {record_start+3*frame} {1.25+3*step}
@@ -41,20 +39,32 @@ vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
 + {record_start+12*frame} 1.25
 + {record_start+13*frame} 1.25)
 rvsrc vsrc_source vsrc 1k
+bcounter ce 0 v=2*v(vref_source)-v(vsrc_source)
+vce_sense ce ce_cell 0
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xcontrol avdd dvdd 0 clk pd valid loop_d rst_d park_d az_d sh_d
++ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh bias_en bias_enb over indigo_control
+xreadout avdd 0 dvdd vref we vout rst_d park_d az_d sh_d ib_int ib_cds ib_sh
++ bias_en bias_enb over indigo_readout
+xw_we we 0 cparasitic c=100f
 vwe_sense we we_cell 0
-xcell ce re we_cell randles_cell cdl=1n
+xcell ce_cell ce_cell we_cell randles_cell cdl=1n
 cvout vout 0 5p
+* the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
+
+* the potentiostat's bias loads
+xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
+xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
+xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(v.xreplica.vreplica)
-tran 20n 195u
-write memory.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(v.xreplica.vreplica)
+save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(v.xreplica.vreplica)
+tran 20n 190u
+write memory.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(v.xreplica.vreplica)
 .endc
 .end

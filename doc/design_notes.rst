@@ -51,6 +51,37 @@ CDS amplifier oscillated at 73 MHz while AZ was closed.
    bench now runs the macro's own switch states, with the level shifters and
    the sample-and-hold, and the old design reads 2 degrees in it.
 
+Over-range
+----------
+
+An over-range current lost WE for tens of microseconds.
+   A command step charges Cdl far faster than full scale, so the integrator
+   railed and WE followed the cell until each reset pulled back what the OTA
+   delivers in six ticks. The readout now carries a window comparator on the
+   integrator output (``indigo_overflow``). Its ``over`` output is
+   synchronised in the sequencer, which then parks Cin, closes AZ and, a tick
+   later, RST, holds SH, drops VALID and keeps that state until the next
+   RST-opening tick after ``over`` has gone. The warm-up count restarts, so
+   VALID returns after two clean conversions, as at wake-up.
+
+The over-range trips first read 0.80 to 0.95 V from VREF.
+   Body effect on the sense device of each degenerated pair added about
+   0.25 V to the designed 0.62 V, and the low trip sat at 0.30 V at ss. The
+   PMOS pair now sits in wells tied to its sources, and the NMOS side's
+   resistor was cut to 270 kOhm. ``overflow_dc`` reads 0.62 to 0.73 V over
+   the three corners on the schematic, against the 0.52 V that full scale
+   spans at ff.
+
+The step bench first judged the reset spikes and the tracking output.
+   At full scale every closing of RST disturbs WE by 17 to 33 mV for a few
+   hundred nanoseconds, so an instantaneous cell potential never met 15 mV,
+   and a held output read at an arbitrary moment could fall while SH
+   tracked (19.8% FS at tt after the short PD). The bench now averages the
+   cell potential over each 10 us conversion period and prints the largest
+   instantaneous deviation beside it, and reads the output held after the
+   last S2. On the schematic at tt, without supply ripple, the three cases
+   then read at most 0.43 mV and 0.12% FS.
+
 Potentiostat
 ------------
 

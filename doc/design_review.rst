@@ -163,3 +163,113 @@ Cases of the second reading
        every later step counts from LOOP.
      - The RTL does so, and the sequencer testbench runs a late, a missing
        and a lost BIAS_OK.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a designer reads it, with whole-channel
+runs of cases that its benches did not hold. Each finding below names the
+test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A command step charges Cdl faster than full scale, the integrator
+       rails and WE follows the cell. A step of E across the range left the
+       cell potential wrong by about 195 mV and VOUT frozen 20 to 60 us
+       after the step.
+     - serious
+     - A window comparator on the integrator output (``indigo_overflow``)
+       raises ``over``. The sequencer then returns the readout to its reset
+       state until the next RST-opening tick after ``over`` has gone, holds
+       SH and restarts the warm-up count, so no conversion that saw
+       over-range is VALID.
+     - Project rows ``step_cell_potential`` and ``step_held_output`` on the
+       ``step`` bench at every corner, ``overflow_threshold_high`` and
+       ``overflow_threshold_low`` on ``overflow_dc``, and the sequencer
+       testbench's over-range cases.
+   * - L2
+     - R1 = R2 = 10 kOhm alone put 18.2 nV/rtHz on RE, and the landed RE
+       side read 37 nV/rtHz, which scales to 165 to 220 pA.
+     - serious
+     - See the noise section of the design notes.
+     - The ``model`` bench prints the noise estimate at every corner with
+       each term apart.
+   * - L3
+     - The bias start-up was edge-triggered, so a slow AVDD ramp never
+       started it.
+     - serious
+     - A start-up that senses the off state by level.
+     - ``bias_startup`` with AVDD ramps of 1 us, 1 ms and 10 ms and PD low,
+       at every corner.
+   * - L4
+     - The replica took its command from the pins, so charge kicked into
+       VSRC and VREF moved the reference with it.
+     - serious
+     - The replica is driven from the VSRC and VREF sources. A second
+       replica on the pins is kept for comparison only.
+     - ``channel_typ``, ``channel``, ``linearity`` and ``ripple`` print the
+       figure with each replica (``pins_replica_*``).
+   * - L5
+     - Four ripple phases and a root-sum-square could read 0.71 of the
+       peak shift.
+     - serious
+     - Each of the four locked runs has four gated segments a sixteenth of
+       a period apart, and ``ripple.shift_na`` is the largest magnitude.
+     - ``ripple`` at every corner; ``tests/test_ripple_wakeup.py`` checks
+       the largest magnitude in any order.
+   * - L6
+     - Every corner of the command fell 12.5 ns after an S2, so the
+       conversion that carried the change was the excluded one, and the
+       memory of the previous conversion was never measured.
+     - serious
+     - A bench whose current alternates between +500 and -500 nA
+       conversion by conversion, and command corners away from the S2
+       phase in every bench.
+     - Project row ``memory`` on the ``memory`` bench at every corner;
+       ``tests/test_memory_step.py`` checks the fit with known answers.
+   * - L7
+     - At Cdl = 10 nF the reset disturbance relaxes with Rs Cdl, so the gain
+       moved by -24% and conversions carried tens of % FS of memory.
+     - moderate
+     - The accuracy over the electrode range is recorded.
+     - Stretch row ``channel_electrode_range`` at 100 pF and 10 nF; 1 nF is
+       the row ``channel``.
+   * - L8
+     - The level shifter's own design corner was never run, and a shifter
+       whose input was high kept its output high when DVDD was lost.
+     - moderate
+     - A shifter bench at ss, AVDD 3.6 V, DVDD 1.08 V and 0 C.
+     - Project rows on the ``level_shifter`` bench.
+   * - L9
+     - The wake-up bench shorted the double layer while PD was asserted,
+       so a PD shorter than Rct Cdl was never run.
+     - moderate
+     - The same cure as L1.
+     - The third case of the ``step`` bench wakes from an electrode left at
+       -0.5 V by a 10 us PD into +0.5 V. ``wakeup`` keeps its rest case.
+
+The lesser items of the same reading are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Test or run
+   * - ``integrator_loop`` and ``cds_loop`` held CE with an ideal source
+     - pending
+   * - The integrator's A0 sweep stopped at 0.78 and 1.72 V
+     - ``integrator_loop`` now sweeps 0.73 to 1.77 V, the swing at ff
+   * - ``potentiostat_loop`` took only the first falling 0 dB crossing
+     - ``potentiostat_loop`` judges every unity crossing and prints their
+       number
+   * - The BIAS_OK margin was printed and held to nothing
+     - pending

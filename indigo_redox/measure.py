@@ -19,6 +19,8 @@ from . import rawfile
 FULL_SCALE = 500e-9
 WINDOW = 16 / 3.2e6
 HOLD_DELAY = 24 / 3.2e6
+HOLD_SETTLE = 300e-9
+CONVERSION = 32 / 3.2e6
 
 
 class MeasurementError(ValueError):
@@ -314,9 +316,9 @@ def wakeup(path, readout="xdut.xreadout"):
     return times, errors
 
 
-def memory(path):
+def memory(path, readout="xdut.xreadout"):
     """Fit vout = offset + gain * (I + memory * I_previous) over conversions that alternate in sign."""
-    data, time, conversions = load(path, VECTORS["az"], VECTORS["sh"], VECTORS["vout"], VECTORS["current"])
+    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", VECTORS["vout"], VECTORS["current"])
     corners = record_corners(data, time, VECTORS)
     for conversion in conversions:
         if np.any((corners > conversion.s1) & (corners < conversion.s2)):
@@ -371,13 +373,19 @@ def plateaus(time, stimulus, pd):
     return intervals
 
 
-def step(path, delay=50e-6):
-    """Cell potential and held output from 50 us after each settling of the command."""
+def step(path, delay=50e-6, readout="xdut.xreadout"):
+    """Cell potential and held output from 50 us after each settling of the command.
+
+    The cell potential is averaged over each conversion period, because every reset
+    disturbs WE for a few hundred nanoseconds; the largest instantaneous deviation is
+    printed beside it. The held output is the one held after the last S2.
+    """
     data = rawfile.read(path)
     time = rawfile.column(data, "time")
     pd = rawfile.column(data, "v(pd)")
     vout = rawfile.column(data, "v(vout)")
     valid = rawfile.column(data, "v(valid)")
+    sh = rawfile.column(data, f"v({readout}.sh)")
     command = rawfile.column(data, "v(vsrc_source)") - rawfile.column(data, "v(vref_source)")
     cell = rawfile.column(data, "v(we)") - rawfile.column(data, "v(re)")
     current = rawfile.column(data, VECTORS["current"])
@@ -386,16 +394,31 @@ def step(path, delay=50e-6):
     if len(intervals) < 3:
         raise MeasurementError(f"{len(intervals)} settled commands in the record, three or more expected")
     rises = crossings(time, valid, 0.5 * np.max(valid), rising=True)
+    samples = crossings(time, sh, 0.5 * (np.max(sh) + np.min(sh)), rising=False)
 
-    cell_errors, finals, judged, currents, valid_delays = [], [], [], [], []
+    def held(moment):
+        before = samples[samples < moment - HOLD_SETTLE]
+        if before.size == 0:
+            raise MeasurementError(f"no S2 before {moment:.4e} s")
+        return float(np.interp(before[-1] + HOLD_SETTLE, time, vout))
+
+    def conversion_means(start, stop):
+        edges = np.arange(start, stop - CONVERSION + 1e-12, CONVERSION)
+        if edges.size == 0:
+            raise MeasurementError(f"no whole conversion period between {start:.4e} s and {stop:.4e} s")
+        error = cell - command
+        return [integral(time, error, edge, edge + CONVERSION) / CONVERSION for edge in edges]
+
+    cell_errors, spikes, finals, judged, currents, valid_delays = [], [], [], [], [], []
     for start, stop in intervals:
         judge = start + delay
-        if stop - judge < 20e-6:
-            raise MeasurementError(f"the command settled at {start:.4e} s holds for under {delay + 20e-6:.1e} s")
+        if stop - judge < 2 * CONVERSION:
+            raise MeasurementError(f"the command settled at {start:.4e} s holds for under {delay + 2 * CONVERSION:.1e} s")
+        cell_errors.append(float(np.max(np.abs(conversion_means(judge, stop)))))
         late = (time >= judge) & (time <= stop)
-        cell_errors.append(float(np.max(np.abs(cell[late] - command[late]))))
-        judged.append(float(np.interp(judge, time, vout)))
-        finals.append(float(np.interp(stop - 100e-9, time, vout)))
+        spikes.append(float(np.max(np.abs(cell[late] - command[late]))))
+        judged.append(held(judge))
+        finals.append(held(stop))
         settled = (time >= stop - 10e-6) & (time <= stop)
         currents.append(float(np.mean(current[settled])))
         after = rises[(rises > start) & (rises < stop)]
@@ -407,14 +430,16 @@ def step(path, delay=50e-6):
         raise MeasurementError("the settled commands must reach both ends of the range")
     gain = (finals[np.argmax(currents)] - finals[np.argmin(currents)]) / np.ptp(currents)
     errors = [(value - final) / gain for value, final in zip(judged, finals)]
-    for (start, _), cell_error, error, delay_valid in zip(intervals, cell_errors, errors, valid_delays):
+    for (start, _), cell_error, spike, error, delay_valid in zip(intervals, cell_errors, spikes, errors, valid_delays):
         print(
-            f"settled at {start * 1e6:.3f} us: cell potential within {cell_error * 1e3:.2f} mV, "
-            f"held output {percent_fs(error):+.3f} %FS, VALID after {delay_valid * 1e6:.2f} us"
+            f"settled at {start * 1e6:.3f} us: cell potential within {cell_error * 1e3:.2f} mV "
+            f"(instantaneous {spike * 1e3:.1f} mV), held output {percent_fs(error):+.3f} %FS, "
+            f"VALID after {delay_valid * 1e6:.2f} us"
         )
     if any(np.isnan(valid_delays)):
         raise MeasurementError("VALID does not rise after every settled command")
     report("cell_error_mv", max(cell_errors) * 1e3)
+    report("cell_spike_mv", max(spikes) * 1e3)
     report("output_error_pct_fs", abs(percent_fs(worst(errors))))
     report("t_valid_us", max(valid_delays) * 1e6)
     return cell_errors, errors
@@ -426,7 +451,7 @@ def measure(bench, path, readout, supply=None, current=VECTORS["current"]):
     elif bench == "step":
         step(path)
     elif bench == "memory":
-        memory(path)
+        memory(path, readout=readout)
     elif bench == "ripple":
         ripple(path, readout=readout, current=current)
     else:

@@ -62,13 +62,15 @@ def step_record(output_error, cell_error):
         span = (time >= settle) & (time < stop)
         vout[span] = np.where(time[span] < settle + 60e-6, level + gain * output_error * 500e-9, level)
     we = np.full_like(time, 1.25)
-    re = we - command - np.where(np.abs(time - 330e-6) < 0.5e-6, cell_error, 0.0)
+    re = we - command - np.where(time > 320e-6, cell_error, 0.0) - np.where(np.abs(time - 230e-6) < 0.2e-6, 0.03, 0.0)
     valid = np.where(np.mod(time, 10e-6) < 8e-6, 1.2, 0.0) * (pd < 0.6)
+    sh = np.where(np.mod(time, 10e-6) >= 8e-6, 3.3, 0.0)
     return {
         "time": time,
         "v(pd)": pd,
         "v(valid)": valid,
         "v(vout)": vout,
+        "v(xdut.xreadout.sh)": sh,
         "v(we)": we,
         "v(re)": re,
         "v(vsrc_source)": 1.25 + command,
@@ -84,7 +86,13 @@ def test_step_reads_the_held_output_and_cell_errors(tmp_path, capsys):
     assert [abs(error) for error in errors] == pytest.approx([10e-9] * 3, rel=1e-3)
     output = capsys.readouterr().out
     assert "cell_error_mv = 12\n" in output
+    assert "cell_spike_mv = 30\n" in output
     assert "output_error_pct_fs = 2\n" in output
+
+
+def test_step_reads_a_reset_spike_apart_from_the_cell_potential(tmp_path):
+    cell_errors, _ = measure.step(write(tmp_path / "spike.raw", step_record(output_error=0.0, cell_error=0.0)))
+    assert max(cell_errors) < 1e-3
 
 
 def test_step_with_one_settled_command_fails(tmp_path):

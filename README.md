@@ -20,6 +20,13 @@ sample-and-hold with a PMOS source follower. Full scale is ±500 nA at a
 Cin is parked on the CDS output while the integrator is reset, so its charge
 returns through the CDS amplifier and never through the VREF pin.
 
+A current beyond full scale, such as the Cdl charge of a fast step of E,
+trips a window comparator on the integrator output at about 0.65 V from
+VREF. The sequencer then returns the readout to its reset state, where the
+integrator OTA holds WE at VREF in unity gain, until the next RST-opening
+tick after the over-range has gone. VALID stays low for every conversion
+that saw over-range and returns after two clean conversions, as at wake-up.
+
 ## Results
 
 Every figure below comes from the schematic, with every analog block as
