@@ -1,4 +1,7 @@
 cds_loop: CDS stage loop gain by Tian's probe at the cds_ota output
+.include spice/indigo_re_buffer.sp
+.include spice/indigo_ctrl_amp.sp
+.include spice/indigo_potentiostat.sp
 
 .param az=1
 .param vref=1.25 probe_v=1 probe_i=0
@@ -22,6 +25,9 @@ vaz az_in 0 {az*dvdd}
 icore ib_core 0 10u
 icds ib_cds 0 10u
 ish ib_sh 0 10u
+ictrl ib_ctrl 0 10u
+ire ib_re 0 10u
+ivsrc ib_vsrc 0 10u
 xrst_shifter dvdd avdd 0 rst_in rst rstb indigo_level_shifter
 xpark_shifter dvdd avdd 0 park_in park parkb indigo_level_shifter
 xaz_shifter dvdd avdd 0 az_in az azb indigo_level_shifter
@@ -40,8 +46,8 @@ xw_azb azb 0 cparasitic c=20f
 xw_sh sh 0 cparasitic c=20f
 xw_shb shb 0 cparasitic c=20f
 
-* Randles cell, counter electrode held at VREF
-vce ce 0 {vref}
+* Randles cell, counter electrode driven by the potentiostat with the loop closed at E = 0
+xpotentiostat avdd 0 dvdd vref vref ce ce dvdd ib_ctrl ib_re ib_vsrc indigo_potentiostat
 rs ce n 1k
 rct n we 1meg
 cdl n we 1n

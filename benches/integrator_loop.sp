@@ -1,4 +1,9 @@
 integrator_loop: integrator OTA loop gain by Tian's probe at int_out
+.include spice/indigo_cds_ota.sp
+.include spice/indigo_level_shifter.sp
+.include spice/indigo_re_buffer.sp
+.include spice/indigo_ctrl_amp.sp
+.include spice/indigo_potentiostat.sp
 
 .param cdl=1n rst=1
 .param vref=1.25 probe_v=1 probe_i=0
@@ -7,10 +12,16 @@ integrator_loop: integrator OTA loop gain by Tian's probe at int_out
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd_l 1
 lavdd avdd_l avdd 1n
+vdvdd dvdd 0 {dvdd}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
+vvsrc vsrc_src 0 {vref}
+rvsrc vsrc_src vsrc 1k
 icore ib_core 0 10u
 icds ib_cds 0 10u
+ictrl ib_ctrl 0 10u
+ire ib_re 0 10u
+ivsrc ib_vsrc 0 10u
 
 * switch controls
 vrst rst 0 {rst*vdd}
@@ -26,8 +37,8 @@ xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
 vprobe int_out int_fb dc 0 ac {probe_v}
 iprobe 0 int_out dc 0 ac {probe_i}
 
-* Randles cell, counter electrode held at VREF
-vce ce 0 {vref}
+* Randles cell, counter electrode driven by the potentiostat with the loop closed at E = 0
+xpotentiostat avdd 0 dvdd vref vsrc ce ce dvdd ib_ctrl ib_re ib_vsrc indigo_potentiostat
 rs ce n 1k
 rct n we 1meg
 cdl n we {cdl}

@@ -82,6 +82,33 @@ The step bench first judged the reset spikes and the tracking output.
    last S2. On the schematic at tt, without supply ripple, the three cases
    then read at most 0.43 mV and 0.12% FS.
 
+The memory of the previous conversion reads 2.1% at tt, against 0.25%.
+   This entry stays open. The ``memory`` bench alternates the cell current
+   between +500 and -500 nA from one conversion to the next and fits each
+   held output to the present and the previous current. Three runs at tt on
+   the schematic:
+
+   1. Whole channel, corners of the command 3.5 us after S2: 40%. The cell
+      current lags the replica by the potentiostat's closed-loop response
+      (about 100 kHz), and S1 came 1.5 us after each corner. This is the
+      settling of a command corner, which the channel benches leave out as
+      the settling conversion.
+   2. Whole channel, corners 0.6 us after S2, as RST closes: 3.6%.
+   3. Readout wrapper with CE driven from the bench, so the cell follows the
+      command with Rs Cdl alone, as the replica does: 2.1%.
+
+   The readout's part comes from the integrator's input error. WE sits
+   about 0.35 mV from VREF at 500 nA (the OTA needs I/gm at its input), so
+   when the current changes WE must move by 0.7 mV, and Cdl takes that charge
+   with a time constant of about 1.7 us. At S1, 4.4 us after the change,
+   about 7% of the 0.7 pC is still to come, which is 2% of a full-scale
+   window. Both the error and the time constant fall with the integrator's
+   gm, so about three times its gm would meet 0.25%, which the input pair
+   can give only near weak inversion at a much larger width. Two
+   integrators that take turns would remove the effect. The row is pending, and the bench
+   measures the readout (attempt 3), because the channel's extra part is the
+   command-corner settling that every channel bench already excludes.
+
 Potentiostat
 ------------
 

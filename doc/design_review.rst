@@ -265,7 +265,7 @@ The lesser items of the same reading are covered as follows.
    * - Item
      - Test or run
    * - ``integrator_loop`` and ``cds_loop`` held CE with an ideal source
-     - pending
+     - Both drive CE from the potentiostat with its loop closed at E = 0
    * - The integrator's A0 sweep stopped at 0.78 and 1.72 V
      - ``integrator_loop`` now sweeps 0.73 to 1.77 V, the swing at ff
    * - ``potentiostat_loop`` took only the first falling 0 dB crossing
