@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/indigo_redox.toml
 SEQUENCER := build/rtl/indigo_seq.vvp
 
-.PHONY: build typ corners mismatch check test pending clean logic-bench
+.PHONY: build typ corners mismatch model noise-check check test pending clean logic-bench
 
 build: $(SEQUENCER) build/python.stamp
 
@@ -23,6 +23,13 @@ corners: build
 
 mismatch: build
 	signoff sim $(CONFIG) potentiostat_dc --corner tt --samples 30
+
+model: build/python.stamp
+	signoff sim $(CONFIG) model --corner tt
+
+# seeded transient against the estimate at tt, outside CI, after make model
+noise-check: build/python.stamp
+	$(PYTHON) benches/noise_check.py
 
 test: build/python.stamp
 	$(PYTHON) -m pytest -q tests

@@ -18,8 +18,8 @@ iprobe 0 out dc 0 ac 0
 
 * summing network with its switches, the vsrc side held by its own buffer
 vvsrc_buf vsrc_buf 0 1.25
-xr2 out sum_r2 0 rppd w=4u l=148u b=0
-xr1 vsrc_buf sum_r1 0 rppd w=4u l=148u b=0
+xr2 out sum_r2 0 rppd w=5u l=144.5u b=0
+xr1 vsrc_buf sum_r1 0 rppd w=5u l=144.5u b=0
 rswitch2 sum_r2 sum 500
 rswitch1 sum_r1 sum 500
 xw_sum sum 0 cparasitic c=1p

@@ -3,8 +3,9 @@ Design notes
 
 Each entry records a failure met while designing, with its cause and the fix.
 Every figure here comes from a ``signoff sim`` or plain ngspice run on the
-schematic during design, at tt unless a corner is named, and none from the
-model or an extracted layout.
+schematic during design, at tt unless a corner is named, and none from an
+extracted layout. The noise figures are the model's estimate, which the
+``model`` bench computes from .noise runs of the schematic.
 
 Sequencer under d_cosim
 -----------------------
@@ -82,6 +83,175 @@ Amplifier railed when the loop closed.
 RE buffer phase margin fell to 54 degrees.
    It followed the larger pair and load. A 6 pF Miller capacitor with a
    3 kOhm nulling resistor restored it.
+
+Noise estimate
+--------------
+
+The first estimate read 153.7 pA at ff.
+   The ``model`` bench read 137.8 pA at tt, 127.9 pA at ss and 153.7 pA at
+   ff. The RE side gave 142 pA of the ff figure. Its largest parts were the
+   control amplifier's input pair (94 pA for both devices), the summing
+   resistors R1 and R2 (58 pA), the input pairs of the two buffers (64 pA)
+   and the source resistors under the control amplifier's load (41 pA). The
+   pair's share goes as kT/Cc at a given loop band, so more gm alone does not
+   lower it. The resistors and the buffers shrink with their own noise
+   density. Three changes were made in turn, and each was run with the
+   ``model`` bench.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 6 52 14 14 14
+
+      * - Step
+        - Change
+        - tt (pA)
+        - ss (pA)
+        - ff (pA)
+      * - 0
+        - first cut
+        - 137.8
+        - 127.9
+        - 153.7
+      * - 1
+        - control amplifier: Cc from 14 to 19 units of 7.35 pF with the tail
+          raised from 30 to 40 uA, so the loop band holds, input pair 260 um
+          wide, load 64 um wide over 11 kOhm, output device 80/2 um against
+          its 1/f noise
+        - not run
+        - not run
+        - 141.6
+      * - 2
+        - both buffers: tail from 30 to 60 uA, loads twice as wide
+        - not run
+        - not run
+        - 135.3
+      * - 3
+        - R1 = R2 = R3 from 10 to 7.5 kOhm, buffer output stage from 80 to
+          110 uA so that it still drives 74 uA into 6.75 kOhm at bcs
+        - 119.0
+        - 110.2
+        - 132.6
+
+   The terms after step 3 are below, each as the rms input current in 1 to
+   100 Hz. The source term is the thermal noise of the cell's Rs and Rct and
+   of the 1 kOhm VREF and VSRC source resistors of the bench. It is counted
+   in the total.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure of ``model`` (pA)
+        - tt
+        - ss
+        - ff
+      * - ``re_side_pa_rms``
+        - 108.1
+        - 99.3
+        - 121.5
+      * - ``we_side_pa_rms``
+        - 25.8
+        - 25.3
+        - 27.4
+      * - ``flicker_pa_rms``
+        - 31.9
+        - 30.8
+        - 34.2
+      * - ``source_pa_rms``
+        - 27.5
+        - 25.9
+        - 29.5
+      * - ``rst_ktc_pa_rms``
+        - 0.35
+        - 0.35
+        - 0.37
+      * - ``az_ktc_pa_rms``
+        - 3.90
+        - 3.90
+        - 4.04
+      * - ``sh_ktc_pa_rms``
+        - 2.68
+        - 2.68
+        - 2.78
+      * - ``noise_pa_rms``
+        - 119.0
+        - 110.2
+        - 132.6
+
+   The control amplifier's pair is still the largest part (80 pA at ff), and
+   the stretch row (60 pA) is missed at every corner. The operating
+   point of the potentiostat with the integrator and the cell draws 130 uA
+   more from AVDD at tt (1.212 mA against 1.082 mA in a plain ngspice .op).
+   The channel read 1.17 mA in the last CI run, so about 1.30 mA is expected,
+   but the channel bench was not run again. The control amplifier's output
+   stage is unchanged at 180 uA. The other potentiostat rows, run with
+   ``signoff sim`` on the schematic after step 3, are below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure
+        - tt
+        - worst corner
+        - limit
+      * - ``potentiostat_dc.error_mv``
+        - 0.320
+        - 0.685 (ss)
+        - 15
+      * - ``potentiostat_dc.error_mv``, 30 samples
+        - 3.49
+        - tt only
+        - 15
+      * - ``potentiostat_loop.pm_deg``
+        - 76.2 (1 nF, in reset)
+        - 74.8 (ff, 1 nF, in reset)
+        - 50 min
+      * - ``potentiostat_ripple.ce_ripple_uv``
+        - 10.4
+        - 12.5 (ff)
+        - 42
+      * - ``potentiostat_ripple.we_ripple_uv``
+        - 20.1
+        - 22.1 (ss)
+        - 31
+      * - ``re_buffer_loop.pm_deg``
+        - 79.6
+        - 70.9 (ff)
+        - 50 min
+
+   The loop still crosses unity near 104 kHz at tt with Cdl = 1 nF (first cut
+   107 kHz). The mismatch run read 2.38 mV before the change.
+
+The rppd resistor makes its thermal noise in .noise.
+   The check deck of the ``model`` bench runs .noise on one 4 um by 148 um
+   rppd resistor fed by a current source, and the bench prints the ratio of
+   its noise to the square root of 4kTR as ``rppd_noise_ratio``. It reads
+   1.000 at tt, ss and ff (9.61 kOhm and 12.62 nV/rtHz at tt).
+
+No switch gives negative noise.
+   The noise deck writes every generator of every device in V^2/Hz. The
+   ``model`` bench prints the count of generators that are negative at any
+   frequency (``negative_generators``) and stops if it is not zero, and it
+   prints each switch's share of the in-band current. The count is 0 at tt,
+   ss and ff, so the kit's hv switches needed no handling. At ss the largest
+   switch shares are 7.1 pA each for the summing-node switches xs1 and xs2,
+   which sit in series with R1 and R2, then 3.5 pA for xmintn and 2.5 pA for
+   the CE switch. The open RST switches give under 0.03 pA.
+
+A 1 GH inductor across Cint would resonate inside the band.
+   The loop benches carry the reset operating point with 1 GH across Cint,
+   which resonates with 8 pF near 1.8 Hz. The noise deck uses 1e15 H, which
+   moves the resonance near 2 mHz. The transient cross-check uses 1 MH
+   because ngspice takes no first time step with more.
+
+Seeded noise sources stalled the transient.
+   With trrandom sources, which step at every sample, the time step collapsed
+   to 6e-20 s at node rs_noisy within 1.1 us. Sources written as seeded
+   piecewise-linear waveforms collapsed it at node vref at 491 us under gear
+   integration, and at 3.6 us when the sources' time grids were staggered.
+   The cross-check deck keeps the piecewise-linear sources and ngspice's
+   default trapezoidal integration, which runs the whole 1.05 ms.
 
 Bias, level shifter and sample-and-hold
 ---------------------------------------

@@ -77,7 +77,8 @@ Findings of the first review
      - The noise budget left out the potentiostat's wideband noise through Cdl.
      - serious
      - The budget is written in terms of the cell-potential noise seen by Cdl.
-     - Pending (``model``, ``indigo_redox:spec:noise``).
+     - The ``model`` bench at every corner, which prints the RE side, the WE
+       side, the 1/f noise and each switch's kT/C apart.
    * - R9
      - The sequencer ignored AVDD, and VALID stayed high while the S&H tracked.
      - serious

@@ -61,9 +61,12 @@ Cint follows the capacitor corner. The first conversion after each corner of
 the command is a settling conversion. It is printed apart and not held to the
 row, and it reads up to 2.6 %FS in the triangle record at tt.
 
-The noise, the model's agreement and the sequencer's timing rows are not
-measured yet, because the model and the OpenROAD flow are not built. The
-linearity row asks for the extracted integrator core, which is not drawn yet,
+The noise row is not in the table because it is newer than the CI run. The
+model estimates it from .noise runs of the schematic at 119.0 pA at tt,
+110.2 pA at ss and 132.6 pA at ff, against 150 pA (`signoff sim` of the
+model bench, as recorded in `doc/design_notes.rst`). The model's agreement
+and the sequencer's timing rows are not measured yet, because the model's
+gain term and the OpenROAD flow are not built. The linearity row asks for the extracted integrator core, which is not drawn yet,
 so it stands on the schematic. `signoff/pending` lists these and every other
 part not built.
 
@@ -100,7 +103,10 @@ Two commands do all the set-up on a fresh machine:
 `make build` compiles the sequencer RTL for ngspice's d_cosim. `make corners`
 runs every row at its corners, `make mismatch` the 30-sample run of the cell
 potential, `make logic-bench` the sequencer testbench and reset test, and
-`make pending` prints what is not met or not built.
+`make pending` prints what is not met or not built. `make model` runs the
+noise estimate at tt, and it fails while the model's agreement row has no
+figure. `make noise-check` then runs the seeded transient cross-check of the
+estimate at tt, which CI does not run.
 
 ## Tools
 
@@ -110,7 +116,7 @@ potential, `make logic-bench` the sequencer testbench and reset test, and
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, vvp, libvvp for d_cosim) | the sequencer in the channel benches, its testbench and reset test |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | hv MOS, rppd, cap_cmim, cparasitic and the standard cells |
-| Python 3.11 with numpy, scipy and pytest | the measurement code and its tests |
+| Python 3.11 with numpy, scipy and pytest | the measurement code, the model and their tests |
 
 `.ci/run` installs the Python packages from `requirements.txt` and checks
 that the other tools are present.
@@ -128,4 +134,5 @@ as long.
 |---|---|
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/design_notes.rst` | each design failure met, with its cause and fix |
+| `doc/noise_check.rst` | the seeded transient check of the noise estimate at tt |
 | `doc/crossings.rst` | the block benches at the crossing corners, run outside CI |
