@@ -24,7 +24,7 @@ xrs3 s3 vss vss rppd w=1u l=43.5u b=0 ; 11 kohm, takes over the load noise from 
 xrs4 s4 vss vss rppd w=1u l=43.5u b=0 ; matches xrs3
 
 * output stage
-xm6 out a vss vss sg13_hv_nmos w=80u l=2u ng=8 ; 1.2 mS keeps ce stiff, long for its 1/f noise
+xm6 out a vss vss sg13_hv_nmos w=80u l=2u ng=8 ; 1.1 mS keeps ce stiff, long for its 1/f noise
 
 * compensation
 xrz a z vss rppd w=1u l=4u b=0 ; nulling resistor near 1/gm of xm6
