@@ -131,6 +131,15 @@ The first estimate read 153.7 pA at ff.
         - 119.0
         - 110.2
         - 132.6
+      * - 4
+        - buffer input pairs from 160 to 320 um wide, tried on step 3 and
+          not kept
+        - not run
+        - not run
+        - 128.2
+
+   Step 4 gained only 3% for twice the buffers' input capacitance on the RE
+   pin, so the design stays at step 3.
 
    The terms after step 3 are below, each as the rms input current in 1 to
    100 Hz. The source term is the thermal noise of the cell's Rs and Rct and
@@ -182,8 +191,8 @@ The first estimate read 153.7 pA at ff.
    the stretch row (60 pA) is missed at every corner. The operating
    point of the potentiostat with the integrator and the cell draws 130 uA
    more from AVDD at tt (1.212 mA against 1.082 mA in a plain ngspice .op).
-   The channel read 1.17 mA in the last CI run, so about 1.30 mA is expected,
-   but the channel bench was not run again. The control amplifier's output
+   The ``channel`` bench at tt then read 1.300 mA (``iavdd_ma``, 1.17 mA in
+   the last CI run) and an error of 0.099 %FS. The control amplifier's output
    stage is unchanged at 180 uA. The other potentiostat rows, run with
    ``signoff sim`` on the schematic after step 3, are below.
 
