@@ -30,7 +30,7 @@ resistors of VREF and VSRC and the cell's Rs each get their 4kTR.
    :widths: 30 35 35
 
    * - Source
-     - Density
+     - Density, sizing run at tt, schematic
      - Spread over 10 to 300 kHz
    * - control amplifier + input (vn_re)
      - 17.05 nV/rtHz
