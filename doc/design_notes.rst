@@ -192,7 +192,9 @@ The first estimate read 153.7 pA at ff.
    point of the potentiostat with the integrator and the cell draws 130 uA
    more from AVDD at tt (1.212 mA against 1.082 mA in a plain ngspice .op).
    The ``channel`` bench at tt then read 1.300 mA (``iavdd_ma``, 1.17 mA in
-   the last CI run) and an error of 0.099 %FS. The control amplifier's output
+   the last CI run) and an error of 0.099 %FS. The ``wakeup`` bench at ss,
+   its worst corner in the last CI run, read VALID at 41.19 us and a first
+   held output of 0.609 %FS (0.59 %FS before). The control amplifier's output
    stage is unchanged at 180 uA. The other potentiostat rows, run with
    ``signoff sim`` on the schematic after step 3, are below.
 
