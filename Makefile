@@ -1,10 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/indigo_redox.toml
+CORE_CONFIG := signoff/indigo_integrator_core.toml
 SEQUENCER := build/rtl/indigo_seq.vvp
+CORE_GDS := build/gds/indigo_integrator_core.gds
 
-.PHONY: build typ corners mismatch check test pending clean logic-bench
+.PHONY: build typ corners mismatch check test pending clean logic-bench layout drc lvs pex-sim plot
 
-build: $(SEQUENCER) build/python.stamp
+build: $(SEQUENCER) build/python.stamp $(CORE_GDS)
 
 build/python.stamp: requirements.txt
 	mkdir -p $(dir $@)
@@ -14,6 +17,24 @@ build/python.stamp: requirements.txt
 $(SEQUENCER): rtl/indigo_seq.sv rtl/indigo_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s indigo_seq_cosim -o $@ $^
+
+$(CORE_GDS): layout/indigo_integrator_core.py
+	$(PYTHON_EXE) layout/indigo_integrator_core.py $@
+
+layout: $(CORE_GDS)
+
+drc: layout
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(CORE_CONFIG) --only lvs
+
+# the linearity bench with the extracted core in place of its schematic
+pex-sim: build
+	signoff sim $(CONFIG) linearity --corner tt
+
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(CORE_GDS) doc/indigo_integrator_core.png
 
 typ: build
 	signoff sim $(CONFIG) channel_typ --corner tt
@@ -31,6 +52,7 @@ pending:
 	@cat signoff/pending
 
 check: build test
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,4 +1,5 @@
 integrator_loop: integrator OTA loop gain by Tian's probe at int_out
+.include spice/indigo_cds_ota.sp
 
 .param cdl=1n rst=1
 .param vref=1.25 probe_v=1 probe_i=0
