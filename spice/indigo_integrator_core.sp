@@ -90,11 +90,4 @@ xmazp x azb cds_out avdd sg13_hv_pmos w=4u l=0.45u ng=1 ; twice the nmos
 xmazdn x azb x vss sg13_hv_nmos w=1u l=0.45u ng=1 ; half-size dummy
 xmazdp x az x avdd sg13_hv_pmos w=2u l=0.45u ng=1 ; half-size dummy
 
-* wire loads
-xcwwe we vss cparasitic c=60f ; Cint top plates and the pad route
-xcwfb int_fb vss cparasitic c=120f ; Cint bottom plates
-xcwleft cin_left vss cparasitic c=40f ; Cin bottom plates
-xcwx x vss cparasitic c=50f ; Cin and Cf top plates
-xcwcds cds_out vss cparasitic c=80f ; Cf bottom plates and the route to the sample-and-hold
-
 .ends indigo_integrator_core
