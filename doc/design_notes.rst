@@ -4,7 +4,8 @@ Design notes
 Each entry records a failure met while designing, with its cause and the fix.
 Every figure here comes from a ``signoff sim`` or plain ngspice run on the
 schematic during design, at tt unless a corner is named, and none from the
-model or an extracted layout.
+model. The entries under Integrator core layout name the extracted layout
+where their figures come from it.
 
 Sequencer under d_cosim
 -----------------------
@@ -82,6 +83,30 @@ Amplifier railed when the loop closed.
 RE buffer phase margin fell to 54 degrees.
    It followed the larger pair and load. A 6 pF Miller capacitor with a
    3 kOhm nulling resistor restored it.
+
+Integrator core layout
+----------------------
+
+LVS refused the schematic's wire loads.
+   The first ``signoff run signoff/indigo_integrator_core.toml --only lvs``
+   failed before any compare, because the five ``cparasitic`` wire loads are
+   ideal elements that cannot be drawn. They were removed once the layout
+   matched, and the extracted core now carries its own wiring, 2,720 fF in
+   the pex check of the core's configuration.
+
+The core's phase-margin row was held to the schematic.
+   The loop bench closes the CDS loop through ``indigo_cds_ota``, which was
+   listed in the core's configuration without a layout, so signoff failed
+   the row with "indigo_cds_ota has no layout yet; met on the schematic"
+   although the core itself was extracted. The CDS amplifier is only the
+   bench's load and is not drawn, so the bench now includes its schematic
+   and the configuration lists the core alone. The figure did not change
+   (105.4 deg at tt, Cdl 100 pF, in reset, extracted core).
+
+The linearity bench found no sequencer.
+   The first ``signoff sim`` of linearity on the extracted core voided its
+   run because ``build/rtl/indigo_seq.vvp`` had not been compiled in the
+   fresh worktree. ``make pex-sim`` now depends on ``make build``.
 
 Bias, level shifter and sample-and-hold
 ---------------------------------------

@@ -61,11 +61,19 @@ Cint follows the capacitor corner. The first conversion after each corner of
 the command is a settling conversion. It is printed apart and not held to the
 row, and it reads up to 2.6 %FS in the triangle record at tt.
 
+Since that run the integrator core has been drawn, and every bench now
+simulates its extracted netlist in place of the schematic with estimated wire
+loads. The whole run has not been repeated on it. On the extracted core at tt,
+`signoff sim signoff/indigo_redox.toml linearity --corner tt` reads
+0.102 %FS. The core's own configuration,
+`signoff/indigo_integrator_core.toml`, passes drc, lvs and pex, and its
+phase-margin row reads at least 105.4 deg over tt, ss and ff (tt, Cdl 100 pF,
+in reset). The drawn core is described in the integrator core layout
+document.
+
 The noise, the model's agreement and the sequencer's timing rows are not
-measured yet, because the model and the OpenROAD flow are not built. The
-linearity row asks for the extracted integrator core, which is not drawn yet,
-so it stands on the schematic. `signoff/pending` lists these and every other
-part not built.
+measured yet, because the model and the OpenROAD flow are not built.
+`signoff/pending` lists these and every other part not built.
 
 The operating point of channel_typ, channel and wakeup converged only by
 ngspice's transient fallback, which signoff notes. Their supplies start at
@@ -95,9 +103,12 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it runs |
 |---|---|
 | `make typ` | the whole channel at typical: the triangle record on transistors with the sequencer acting |
-| `make check` | what CI runs: the sequencer build, the pytest suite and `signoff run signoff/indigo_redox.toml` |
+| `make check` | what CI runs: the sequencer and layout builds, the pytest suite, `signoff run signoff/indigo_integrator_core.toml` and `signoff run signoff/indigo_redox.toml` |
 
-`make build` compiles the sequencer RTL for ngspice's d_cosim. `make corners`
+`make build` compiles the sequencer RTL for ngspice's d_cosim and draws the
+integrator core. `make layout` draws the core alone, `make drc` and
+`make lvs` check it, `make pex-sim` runs the linearity bench on its extracted
+netlist at tt, and `make plot` redraws its image. `make corners`
 runs every row at its corners, `make mismatch` the 30-sample run of the cell
 potential, `make logic-bench` the sequencer testbench and reset test, and
 `make pending` prints what is not met or not built.
@@ -111,6 +122,8 @@ potential, `make logic-bench` the sequencer testbench and reset test, and
 | Icarus Verilog 13 (iverilog, vvp, libvvp for d_cosim) | the sequencer in the channel benches, its testbench and reset test |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | hv MOS, rppd, cap_cmim, cparasitic and the standard cells |
 | Python 3.11 with numpy, scipy and pytest | the measurement code and its tests |
+| KLayout Python module (`$PYTHON_EXE`) | draws the integrator core from the PDK's PCells, and its image |
+| Magic, netgen and KLayout DRC | the core's extraction, LVS and DRC, run by signoff |
 
 `.ci/run` installs the Python packages from `requirements.txt` and checks
 that the other tools are present.
@@ -120,7 +133,9 @@ that the other tools are present.
 The CI run (`make check`) took 43 minutes on 8 cores. channel_typ, 465 us of
 the whole channel, is its longest single run at about 40 minutes. On a
 2-core machine the whole run is expected to take about two and a half times
-as long.
+as long. The integrator core's configuration, which `make check` now runs
+first, took about 12 minutes with `-j 2` on a shared machine, 11 of them in
+its 18 phase-margin runs.
 
 ## Documents
 
@@ -128,4 +143,5 @@ as long.
 |---|---|
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/design_notes.rst` | each design failure met, with its cause and fix |
+| `doc/integrator_core_layout.rst` | the drawn integrator core, its floorplan, matching and results |
 | `doc/crossings.rst` | the block benches at the crossing corners, run outside CI |
