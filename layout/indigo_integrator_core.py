@@ -184,6 +184,7 @@ def cell_width(cell):
 
 def row_cells(units, kind):
     device = "pmosHV" if kind == "p" else "nmosHV"
+    # the PCell's w is the total over all fingers, so the finger width is multiplied out here
     return [pcell(device, w=um(width * fingers), l=um(length), ng=str(fingers))
             for width, length, fingers, *_ in units]
 
@@ -315,6 +316,7 @@ CORE = ["iiiii",
         "ifcfi",
         "iiiii"]
 GRID = ["d" * 7] + ["d" + line + "d" for line in CORE] + ["d" * 7]
+# top and bottom plate nets; a dummy unit has both on vss, so LVS drops it
 PLATES = {"i": ("we", "int_fb"), "c": ("x", "cin_left"), "f": ("x", "cds_out"), "d": ("vss", "vss")}
 
 MIM = 18.26
