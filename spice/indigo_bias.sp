@@ -6,7 +6,7 @@ xmcp2 pc en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
 xmcn1 ng enb vss vss sg13_hv_nmos w=1u l=0.45u ; switch, short and narrow
 xmcn2 cb enb vss vss sg13_hv_nmos w=1u l=0.45u ; switch, short and narrow
 xmcn3 no enb vss vss sg13_hv_nmos w=1u l=0.45u ; switch, short and narrow
-xmcn4 su enb vss vss sg13_hv_nmos w=0.3u l=2u ; weak, en rises about 1 ns before enb falls
+xmcn4 su enb vss vss sg13_hv_nmos w=1u l=0.45u ; switch, short and narrow
 xmcn5 tm enb vss vss sg13_hv_nmos w=1u l=0.45u ; switch, short and narrow
 
 * beta multiplier, about 2.6 ua a branch
@@ -21,11 +21,14 @@ xrs ns vss vss rppd w=1u l=30u b=3 ; 32 kohm sets the ptat current
 xmpk pg vss avdd avdd sg13_hv_pmos w=0.3u l=40u ; about 0.6 ua, far above the leakage
 
 * start-up
-* The rising edge of en is coupled onto su, and xms then pulls pg down until the
-* multiplier runs and xmsr, a copy of xmn1, empties su. Nothing flows once su is low.
-xcsu en su cap_cmim w=11.5u l=11.5u ; 0.2 pf against about 10 ff on su
-xms pg su vss vss sg13_hv_nmos w=1u l=2u ; long, so the kick stays moderate
-xmsr su ng vss vss sg13_hv_nmos w=2u l=2u ; about 1 ua, su falls well within 1 us
+* su is fed from en, so it can only rise while the bias is enabled. While the
+* multiplier carries no current xmsr is off, su sits near en and xms pulls pg
+* down. Once ng comes up xmsr empties su and xms turns off, leaving only the
+* 0.3 ua of the feed.
+xmsf1 su vss sf avdd sg13_hv_pmos w=0.3u l=40u ; feed, about 0.3 ua with xmsf2
+xmsf2 sf vss en avdd sg13_hv_pmos w=0.3u l=40u ; second half of the feed
+xms pg su vss vss sg13_hv_nmos w=1u l=2u ; tens of ua, far above xmpk
+xmsr su ng vss vss sg13_hv_nmos w=5u l=2u ; copy of xmn1, 2.6 ua against the feed
 
 * vgs over r reference
 * The output is taken from vgs(xmr1)/xrr alone. With xmr1 in weak inversion at
