@@ -261,57 +261,129 @@ def ripple(path, readout="xdut.xreadout"):
     return shift_first, shift_second
 
 
-def wakeup(path, readout="xdut.xreadout"):
-    """Time from each PD release to VALID, and the first held output against the settled one."""
-    data = rawfile.read(path)
-    time = rawfile.column(data, "time")
+def wake_ups(data, time, starts, readout):
+    """VALID rise, first held output and settled output of each wake-up, with conversions paired between PD edges."""
     pd = rawfile.column(data, "v(pd)")
     valid = rawfile.column(data, "v(valid)")
     vout = rawfile.column(data, "v(vout)")
     level = 0.5 * np.max(pd)
     releases = crossings(time, pd, level, rising=False)
     asserts = crossings(time, pd, level, rising=True)
-    if releases.size < 2:
-        raise MeasurementError("the record needs two PD releases, one at each end of the range")
+    if releases.size != len(starts):
+        raise MeasurementError(f"the record needs {len(starts)} PD releases, one at each end of the range")
     az = rawfile.column(data, f"v({readout}.az)")
     sh = rawfile.column(data, f"v({readout}.sh)")
     current = rawfile.column(data, VECTORS["current"])
+    threshold = 0.5 * np.max(valid)
+    all_rises = crossings(time, valid, threshold, rising=True)
+    all_falls = crossings(time, valid, threshold, rising=False)
 
-    times, firsts, finals, currents = [], [], [], []
-    for release in releases:
+    wakes = []
+    for release, start in zip(releases, starts):
         later = asserts[asserts > release]
         stop = later[0] if later.size else time[-1]
         # PD cuts the last frame short, so conversions are paired within each wake-up alone
         awake = (time >= release) & (time <= stop)
         conversions = extract(time[awake], az[awake], sh[awake], vout[awake], current[awake])
-        rises = crossings(time, valid, 0.5 * np.max(valid), rising=True)
-        falls = crossings(time, valid, 0.5 * np.max(valid), rising=False)
-        rises = rises[(rises > release) & (rises < stop)]
-        falls = falls[(falls > release) & (falls < stop)]
+        rises = all_rises[(all_rises > release) & (all_rises < stop)]
+        falls = all_falls[(all_falls > release) & (all_falls < stop)]
         if rises.size < 2 or falls.size < 1:
             raise MeasurementError(f"VALID does not rise twice after the release at {release:.4e} s")
         inside = [c for c in conversions if release < c.s1 and c.s2 < stop]
         if not inside:
             raise MeasurementError(f"no conversion after the release at {release:.4e} s")
-        times.append(rises[0] - release)
-        firsts.append(float(np.interp(rises[0] + 100e-9, time, vout)))
-        # the settled output is the last one held through a whole VALID interval
-        finals.append(float(np.interp(falls[-1] - 100e-9, time, vout)))
-        currents.append(inside[-1].current)
-    if abs(currents[0] - currents[1]) < FULL_SCALE:
+        # the wait ends at the first VALID high from the start on, the start itself if VALID is high then
+        later_rises = rises[rises >= start]
+        if np.interp(start, time, valid) > threshold:
+            ready = start
+        elif later_rises.size:
+            ready = later_rises[0]
+        else:
+            raise MeasurementError(f"VALID never rises after {start:.4e} s")
+        wakes.append(
+            {
+                "release": release,
+                "start": start,
+                "delay": ready - start,
+                "first_rise": rises[0],
+                "first": float(np.interp(rises[0] + 100e-9, time, vout)),
+                # the settled output is the last one held through a whole VALID interval
+                "final": float(np.interp(falls[-1] - 100e-9, time, vout)),
+                "current": inside[-1].current,
+            }
+        )
+    if abs(wakes[0]["current"] - wakes[1]["current"]) < FULL_SCALE:
         raise MeasurementError("the two wake-ups must be at opposite ends of the range")
-    gain = (finals[0] - finals[1]) / (currents[0] - currents[1])
-    errors = [(first - final) / gain for first, final in zip(firsts, finals)]
-    for release, delay, error in zip(releases, times, errors):
-        print(f"release at {release * 1e6:.3f} us: VALID after {delay * 1e6:.3f} us, first held output {percent_fs(error):+.3f} %FS")
+    gain = (wakes[0]["final"] - wakes[1]["final"]) / (wakes[0]["current"] - wakes[1]["current"])
+    for wake in wakes:
+        wake["error"] = (wake["first"] - wake["final"]) / gain
+    return wakes
+
+
+def wakeup(path, readout="xdut.xreadout"):
+    """Time from each PD release to VALID, and the first held output against the settled one."""
+    data = rawfile.read(path)
+    time = rawfile.column(data, "time")
+    pd = rawfile.column(data, "v(pd)")
+    releases = crossings(time, pd, 0.5 * np.max(pd), rising=False)
+    if releases.size < 2:
+        raise MeasurementError("the record needs two PD releases, one at each end of the range")
+    wakes = wake_ups(data, time, releases, readout)
+    for wake in wakes:
+        print(
+            f"release at {wake['release'] * 1e6:.3f} us: VALID after {wake['delay'] * 1e6:.3f} us, "
+            f"first held output {percent_fs(wake['error']):+.3f} %FS"
+        )
+    times = [wake["delay"] for wake in wakes]
+    errors = [wake["error"] for wake in wakes]
     report("t_valid_us", max(times) * 1e6)
     report("error_pct_fs", abs(percent_fs(worst(errors))))
     return times, errors
 
 
+def valid_without_bias(valid, bias_ok, level):
+    """Rises of VALID that come while BIAS_OK is low, counting VALID already high at the start."""
+    valid_high = valid > level
+    bias_high = bias_ok > level
+    rises = np.flatnonzero(valid_high[1:] & ~valid_high[:-1]) + 1
+    count = int(np.count_nonzero(~bias_high[rises]))
+    if valid_high[0] and not bias_high[0]:
+        count += 1
+    return count
+
+
+def wakeup_ramp(path, readout="xdut.xreadout"):
+    """Wake-up as AVDD ramps with PD low, timed from AVDD within 1% of its final level, then a PD release."""
+    data = rawfile.read(path)
+    time = rawfile.column(data, "time")
+    avdd = rawfile.column(data, "v(avdd)")
+    valid = rawfile.column(data, "v(valid)")
+    bias_ok = rawfile.column(data, "v(xdut.xcontrol.bias_ok)")
+    pd = rawfile.column(data, "v(pd)")
+    releases = crossings(time, pd, 0.5 * np.max(pd), rising=False)
+    if releases.size != 2:
+        raise MeasurementError("the record needs a release before the ramp and one after it")
+    reached = crossings(time, avdd, 0.99 * float(avdd[-1]), rising=True)
+    reached = reached[reached < releases[1]]
+    if reached.size == 0:
+        raise MeasurementError("AVDD never reaches its final level before the second release")
+    wakes = wake_ups(data, time, [reached[0], releases[1]], readout)
+    for name, wake in zip(["AVDD ramp", "PD release"], wakes):
+        print(
+            f"{name}, start at {wake['start'] * 1e6:.3f} us: VALID first at {wake['first_rise'] * 1e6:.3f} us, "
+            f"waited {wake['delay'] * 1e6:.3f} us, first held output {percent_fs(wake['error']):+.3f} %FS"
+        )
+    first_rise = wakes[0]["first_rise"]
+    report("t_valid_us", wakes[0]["delay"] * 1e6)
+    report("error_pct_fs", abs(percent_fs(wakes[0]["error"])))
+    report("valid_avdd_v", float(np.interp(first_rise, time, avdd)))
+    report("valid_without_bias_ok", valid_without_bias(valid, bias_ok, 0.5 * np.max(pd)))
+    return wakes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m indigo_redox.measure")
-    parser.add_argument("bench", choices=["channel_typ", "channel", "linearity", "ripple", "wakeup"])
+    parser.add_argument("bench", choices=["channel_typ", "channel", "linearity", "ripple", "wakeup", "wakeup_ramp"])
     parser.add_argument("rawfiles", nargs="*", help="default: the bench's rawfiles in $SIGNOFF_DIR")
     parser.add_argument("--supply", help="vector of the AVDD source current, for iavdd_ma")
     parser.add_argument("--readout", default="xdut.xreadout", help="instance path of the readout wrapper")
@@ -321,6 +393,8 @@ def main(argv=None):
     try:
         if arguments.bench == "wakeup":
             wakeup(paths[0], readout=arguments.readout)
+        elif arguments.bench == "wakeup_ramp":
+            wakeup_ramp(paths[0], readout=arguments.readout)
         elif arguments.bench == "ripple":
             ripple(paths[0], readout=arguments.readout)
         else:
