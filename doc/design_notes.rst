@@ -110,6 +110,46 @@ The start-up circuit was not needed.
    and a bleed that is on only before start-up keep it fully off without the
    start-up device.
 
+The bias start-up depended on the edge of en.
+   The only kick was en coupled onto su through 0.2 pF, so a slow enough
+   AVDD ramp with PD low would leave the multiplier off. In the
+   ``bias_startup`` bench the old circuit did start at ss and ff after every
+   ramp, including 10 ms with en tied to AVDD, because leakage at ss is too
+   small to hold su low and at ff leakage alone starts the multiplier. The
+   start-up now senses the off state by level. su is fed from en through
+   about 0.3 uA of long PMOS and emptied by a copy of xmn1, so xms holds the
+   mirror gate down while the core carries no current and turns off once it
+   does. The same bench (``signoff sim``, schematic) reads a start-up of
+   0.25 to 0.27 us after PD release over the corners, and every ramp of
+   1 us, 1 ms and 10 ms within 5% by its end, 0.014 us after the 1 us ramp
+   at ss. The feed adds 0.4 uA to the bias current at tt.
+
+The planted start-up fault crashed the run.
+   With the drain of xms moved to a node of its own, that node floated and
+   the faulted run at ff stopped with "timestep too small" at the PD
+   release, which signoff counts as no catch. The patch now leaves xms out,
+   and ``bias_startup`` then reads 1000 us at ff. Without xms the multiplier
+   still starts on leakage during the 10 ms ramps at ff, so the fault is
+   caught by the other cases.
+
+A level shifter whose input was high kept its output high without DVDD.
+   The long NMOS keepers held the low latch node once both pull-downs were
+   off, so a switch that was closed stayed closed. The keepers were replaced
+   by a weak PMOS pull-up on each latch node, its gate on DVDD and two
+   diode-connected PMOS above it. With DVDD present the pull-up sits below
+   threshold, and the ``level_shifter`` bench reads 3.9 nA from AVDD for two
+   shifters at ff 3.6 V. Once DVDD falls both latch nodes rise, and out and
+   outb stay under 81 mV at every corner and at 3.0 and 3.6 V, falling below
+   a tenth of AVDD within 97 us at ss 3.0 V. The slowest edge into 50 fF at
+   ss, 3.6 V, 1.08 V and 0 C went from 2.90 ns to 2.83 ns, and the
+   ``powerdown`` bench reads 88 nA at ff against 78 nA in the CI run.
+
+One supply-loss stack for both latch nodes drew 0.5 uA.
+   The first version fed both pull-ups from a shared diode stack, so the high
+   latch node drove the low one through the two pull-ups in series, 494 nA
+   for each shifter at tt in an operating point. Each pull-up now has its
+   own stack.
+
 Sample-and-hold flatness of 0.076% at ss.
    The 80 um follower left its current source little headroom at the top of
    the swing. A 120 um follower gives 0.047%.
