@@ -150,6 +150,43 @@ One supply-loss stack for both latch nodes drew 0.5 uA.
    for each shifter at tt in an operating point. Each pull-up now has its
    own stack.
 
+VALID rose with AVDD at 2.5 V during a 1 ms ramp.
+   In ``wakeup_ramp`` at tt (``signoff sim``, schematic), with PD released
+   before the ramp, BIAS_OK rose at 721 us with AVDD at 2.38 V and the first
+   VALID came at 757 us with AVDD at 2.50 V. The output held at that VALID
+   was 49.8% of full scale from the settled one. The error falls as AVDD
+   rises, as the outputs held at later VALIDs of the same run show.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - AVDD at VALID
+        - Held output error
+      * - 2.50 V
+        - 49.8 %FS
+      * - 2.63 V
+        - 11.5 %FS
+      * - 2.76 V
+        - 3.9 %FS
+      * - 2.89 V
+        - 1.6 %FS
+      * - 3.03 V
+        - 0.78 %FS
+      * - 3.29 V, still ramping
+        - 0.26 %FS
+      * - 3.30 V, after the ramp
+        - 0.01 %FS
+
+   The ready level is three stacked NMOS Vgs, which spreads from about
+   1.9 V at ff to 2.7 V at ss, and the ss corner itself runs at 3.0 V. A
+   stack that held BIAS_OK back to about 2.97 V at tt would keep it low for
+   good at ss, so the ready level was not changed and the row stays open.
+   It needs a ready level that follows the channel's headroom to within a
+   few tens of millivolts over the corners, or a datasheet rule that PD is
+   held high until AVDD is within its range. The wait from AVDD within 1% of
+   its level to VALID is zero, because VALID is already high by then, and
+   VALID never rose before BIAS_OK.
+
 Sample-and-hold flatness of 0.076% at ss.
    The 80 um follower left its current source little headroom at the top of
    the swing. A 120 um follower gives 0.047%.

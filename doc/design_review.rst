@@ -85,7 +85,10 @@ Findings of the first review
        while SH holds.
      - The sequencer testbench checks that VALID is never high while SH
        tracks, a late, a missing and a lost BIAS_OK, and CLK stopped in each
-       phase. The 1 ms AVDD ramp run is pending (``wakeup_ramp``).
+       phase. ``wakeup_ramp`` runs the 1 ms AVDD ramp with PD low at tt.
+       VALID never rises before BIAS_OK, but the first VALID comes with AVDD
+       at 2.5 V and its held output is far from the settled one, so the row
+       ``wakeup_ramp_settling`` is open in ``signoff/pending``.
    * - R10
      - RST and AZ changed on both clock edges, so the window depended on the
        duty cycle.
