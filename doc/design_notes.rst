@@ -117,7 +117,7 @@ The bias start-up depended on the edge of en.
    ramp, including 10 ms with en tied to AVDD, because leakage at ss is too
    small to hold su low and at ff leakage alone starts the multiplier. The
    start-up now senses the off state by level. su is fed from en through
-   about 0.3 uA of long PMOS and emptied by a copy of xmn1, so xms holds the
+   about 0.4 uA of long PMOS and emptied by a copy of xmn1, so xms holds the
    mirror gate down while the core carries no current and turns off once it
    does. The same bench (``signoff sim``, schematic) reads a start-up of
    0.25 to 0.27 us after PD release over the corners, and every ramp of

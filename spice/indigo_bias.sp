@@ -24,8 +24,8 @@ xmpk pg vss avdd avdd sg13_hv_pmos w=0.3u l=40u ; about 0.6 ua, far above the le
 * su is fed from en, so it can only rise while the bias is enabled. While the
 * multiplier carries no current xmsr is off, su sits near en and xms pulls pg
 * down. Once ng comes up xmsr empties su and xms turns off, leaving only the
-* 0.3 ua of the feed.
-xmsf1 su vss sf avdd sg13_hv_pmos w=0.3u l=40u ; feed, about 0.3 ua with xmsf2
+* 0.4 ua of the feed.
+xmsf1 su vss sf avdd sg13_hv_pmos w=0.3u l=40u ; feed, about 0.4 ua with xmsf2
 xmsf2 sf vss en avdd sg13_hv_pmos w=0.3u l=40u ; second half of the feed
 xms pg su vss vss sg13_hv_nmos w=1u l=2u ; tens of ua, far above xmpk
 xmsr su ng vss vss sg13_hv_nmos w=5u l=2u ; copy of xmn1, 2.6 ua against the feed
