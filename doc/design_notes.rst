@@ -115,11 +115,11 @@ The bias start-up depended on the edge of en.
    AVDD ramp with PD low would leave the multiplier off. In the
    ``bias_startup`` bench the old circuit did start at ss and ff after every
    ramp, including 10 ms with en tied to AVDD, because leakage at ss is too
-   small to hold su low and at ff leakage alone starts the multiplier. The
-   start-up now senses the off state by level. su is fed from en through
-   about 0.4 uA of long PMOS and emptied by a copy of xmn1, so xms holds the
-   mirror gate down while the core carries no current and turns off once it
-   does. The same bench (``signoff sim``, schematic) reads a start-up of
+   small to hold su low and at ff the multiplier starts on leakage alone
+   during a 10 ms ramp. The start-up now senses the off state by level. su
+   is fed from en through a long PMOS pair and emptied by a copy of xmn1, so
+   xms holds the mirror gate down while the core carries no current and
+   turns off once it does. The same bench (``signoff sim``, schematic) reads a start-up of
    0.25 to 0.27 us after PD release over the corners, and every ramp of
    1 us, 1 ms and 10 ms within 5% by its end, 0.014 us after the 1 us ramp
    at ss. The feed adds 0.4 uA to the bias current at tt.
