@@ -119,10 +119,10 @@ The bias start-up depended on the edge of en.
    during a 10 ms ramp. The start-up now senses the off state by level. su
    is fed from en through a long PMOS pair and emptied by a copy of xmn1, so
    xms holds the mirror gate down while the core carries no current and
-   turns off once it does. The same bench (``signoff sim``, schematic) reads a start-up of
-   0.25 to 0.27 us after PD release over the corners, and every ramp of
-   1 us, 1 ms and 10 ms within 5% by its end, 0.014 us after the 1 us ramp
-   at ss. The feed adds 0.4 uA to the bias current at tt.
+   turns off once it does. The same bench (``signoff sim``, schematic)
+   reads a start-up of 0.25 to 0.27 us after PD release over the corners,
+   and every ramp of 1 us, 1 ms and 10 ms within 5% by its end, 0.014 us
+   after the 1 us ramp at ss. The feed adds 0.4 uA to the bias current at tt.
 
 The planted start-up fault crashed the run.
    With the drain of xms moved to a node of its own, that node floated and
