@@ -154,38 +154,44 @@ VALID rose with AVDD at 2.5 V during a 1 ms ramp.
    In ``wakeup_ramp`` at tt (``signoff sim``, schematic), with PD released
    before the ramp, BIAS_OK rose at 721 us with AVDD at 2.38 V and the first
    VALID came at 757 us with AVDD at 2.50 V. The output held at that VALID
-   was 49.8% of full scale from the settled one. The error falls as AVDD
-   rises, as the outputs held at later VALIDs of the same run show.
+   was 49.8% of full scale from the settled one. The same deck was run once
+   at ss and ff outside CI, and the outputs held at the later VALIDs of each
+   run show how the error falls as AVDD rises.
 
    .. list-table::
       :header-rows: 1
 
-      * - AVDD at VALID
-        - Held output error
-      * - 2.50 V
+      * - Corner
+        - AVDD at BIAS_OK
+        - AVDD at the first VALID
+        - First held output
+        - AVDD for 1% while ramping
+      * - tt
+        - 2.38 V
+        - 2.50 V
         - 49.8 %FS
-      * - 2.63 V
-        - 11.5 %FS
-      * - 2.76 V
-        - 3.9 %FS
-      * - 2.89 V
-        - 1.6 %FS
-      * - 3.03 V
-        - 0.78 %FS
-      * - 3.29 V, still ramping
-        - 0.26 %FS
-      * - 3.30 V, after the ramp
-        - 0.01 %FS
+        - about 2.97 V
+      * - ss
+        - 2.71 V
+        - 2.82 V
+        - 3.0 %FS
+        - 3.0 V, the end of the ramp
+      * - ff
+        - 1.87 V
+        - 2.00 V
+        - 73.0 %FS
+        - about 3.05 V
 
-   The ready level is three stacked NMOS Vgs, which spreads from about
-   1.9 V at ff to 2.7 V at ss, and the ss corner itself runs at 3.0 V. A
-   stack that held BIAS_OK back to about 2.97 V at tt would keep it low for
-   good at ss, so the ready level was not changed and the row stays open.
-   It needs a ready level that follows the channel's headroom to within a
-   few tens of millivolts over the corners, or a datasheet rule that PD is
-   held high until AVDD is within its range. The wait from AVDD within 1% of
-   its level to VALID is zero, because VALID is already high by then, and
-   VALID never rose before BIAS_OK.
+   At tt and ff the last output held before the ramp ended read 0.26% and
+   0.16%, and every output after it within 0.02%, so part of the error goes
+   with the ramp itself. The ready level is three stacked NMOS Vgs. A level that held
+   BIAS_OK back until the channel is within 1% would have to trip between
+   3.05 V and the 3.0 V at which the ss corner runs, so the ready level was
+   not changed and the row stays open. It needs a rule in the datasheet that
+   PD is held high until AVDD is within its range, or a change of the
+   specification's wake-up case. The wait from AVDD within 1% of its level
+   to VALID is zero at tt and ff, where VALID is already high by then, and
+   1.25 us at ss. VALID never rose before BIAS_OK.
 
 Sample-and-hold flatness of 0.076% at ss.
    The 80 um follower left its current source little headroom at the top of
