@@ -29,7 +29,8 @@ Findings of the first review
        4.4 us after RST closes. The memory of the previous conversion is
        budgeted at 0.25% of it.
      - ``channel`` at every corner, with the Cdl current changing sign every
-       four conversions (+250, -250, +500, -500 nA, then 0). The model part is
+       four conversions (+250, -250, +500, -500 nA, then 0), and ``memory``
+       (L6), whose row is open in ``signoff/pending``. The model part is
        pending (``model``, ``indigo_redox:spec:model_agreement``).
    * - R2
      - Samples judged against the WE pin charge already contain every error
@@ -146,8 +147,9 @@ Cases of the second reading
      - serious
      - Each ripple run measures the shift at its phase and a quarter period
        later, and reports their root-sum-square.
-     - ``ripple`` prints ``shift_first_na``, ``shift_second_na`` and
-       ``shift_na``.
+     - Replaced after L5 by four gated segments in each run. ``ripple``
+       prints ``shift_0_na`` to ``shift_3_na`` and their largest magnitude
+       as ``shift_na``.
    * - C3
      - At a corner of the triangle the WE current lags the replica by the
        loop and WE time constants, about 6.5% of full scale in the next
@@ -203,16 +205,23 @@ test or run that now covers it.
      - R1 = R2 = 10 kOhm alone put 18.2 nV/rtHz on RE, and the landed RE
        side read 37 nV/rtHz, which scales to 165 to 220 pA.
      - serious
-     - See the noise section of the design notes.
+     - R1 = R2 = 7.5 kOhm, a larger Cc with more tail current in the control
+       amplifier, and quieter buffers, in four recorded steps (design notes,
+       Noise estimate).
      - The ``model`` bench prints the noise estimate at every corner with
-       each term apart.
+       each term apart, and the row ``noise`` holds it. Its folding code has
+       known-answer tests in ``tests/test_model.py``, and ``doc/noise_check.rst``
+       records the seeded transient cross-check at tt.
    * - L3
      - The bias start-up was edge-triggered, so a slow AVDD ramp never
        started it.
      - serious
-     - A start-up that senses the off state by level.
+     - A start-up that feeds the multiplier while it senses no current, and
+       turns off once current flows. The old start-up did start in every
+       ramp that was run, so the failing case was not reproduced.
      - ``bias_startup`` with AVDD ramps of 1 us, 1 ms and 10 ms and PD low,
-       at every corner.
+       at every corner (rows ``bias_startup_ramp_1us``, ``_1ms`` and
+       ``_10ms``), and the planted fault ``bias_startup_open``.
    * - L4
      - The replica took its command from the pins, so charge kicked into
        VSRC and VREF moved the reference with it.
@@ -250,8 +259,11 @@ test or run that now covers it.
      - The level shifter's own design corner was never run, and a shifter
        whose input was high kept its output high when DVDD was lost.
      - moderate
-     - A shifter bench at ss, AVDD 3.6 V, DVDD 1.08 V and 0 C.
-     - Project rows on the ``level_shifter`` bench.
+     - Weak pull-ups, gated by DVDD, lift both latch nodes when DVDD is
+       lost, so both outputs go low.
+     - Rows ``level_shifter_delay``, ``level_shifter_swing`` and
+       ``level_shifter_supply_loss`` at AVDD 3.0 and 3.6 V at every corner,
+       which holds the ss, 3.6 V, 1.08 V and 0 C crossing.
    * - L9
      - The wake-up bench shorted the double layer while PD was asserted,
        so a PD shorter than Rct Cdl was never run.
@@ -276,4 +288,4 @@ The lesser items of the same reading are covered as follows.
      - ``potentiostat_loop`` judges every unity crossing and prints their
        number
    * - The BIAS_OK margin was printed and held to nothing
-     - pending
+     - Row ``bias_ok_margin`` on ``bias_startup`` at every corner
