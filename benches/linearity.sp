@@ -6,7 +6,7 @@ indigo-redox readout linearity, nine cell currents over +-500 nA
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
 .param record_start=59.7u
-.param level=20u
+.param level=30u
 .param step={level*0.125e3}
 
 * supplies and references rise from zero, so the operating point is the unpowered one
@@ -25,7 +25,8 @@ vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
 * the counter electrode is driven from the bench, so E = 1.25 V - V(ce) sets the cell current;
-* slopes of -500 to +500 nA in steps of 125 nA, two conversions each
+* slopes of -500 to +500 nA in steps of 125 nA, three conversions each, so that one
+* follows the settling pair of each corner
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
 + {record_start+level} {1.25-4*step}
 + {record_start+2*level} {1.25-7*step}
@@ -64,7 +65,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 247.5u
+tran 20n 337.5u
 write linearity.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

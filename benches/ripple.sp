@@ -9,6 +9,7 @@ indigo-redox supply rejection, shift at 100 nA with AVDD ripple at four phases a
 
 .param record_start=59.7u
 .param segment=20u
+.param clean=30u
 .param ripple_period={1/3.3e6}
 
 * supplies; the ripple is off, then on in four segments at ripple_phase plus 0, 1/16,
@@ -19,10 +20,10 @@ vsquare_0 square_0 0 pulse(-15m 15m {ripple_phase*ripple_period} 1n 1n {0.5*ripp
 vsquare_1 square_1 0 pulse(-15m 15m {(ripple_phase+0.0625)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
 vsquare_2 square_2 0 pulse(-15m 15m {(ripple_phase+0.125)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
 vsquare_3 square_3 0 pulse(-15m 15m {(ripple_phase+0.1875)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
-vgate_0 gate_0 0 pwl(0 0 {record_start+segment} 0 {record_start+segment+1n} 1 {record_start+2*segment} 1 {record_start+2*segment+1n} 0)
-vgate_1 gate_1 0 pwl(0 0 {record_start+2*segment} 0 {record_start+2*segment+1n} 1 {record_start+3*segment} 1 {record_start+3*segment+1n} 0)
-vgate_2 gate_2 0 pwl(0 0 {record_start+3*segment} 0 {record_start+3*segment+1n} 1 {record_start+4*segment} 1 {record_start+4*segment+1n} 0)
-vgate_3 gate_3 0 pwl(0 0 {record_start+4*segment} 0 {record_start+4*segment+1n} 1)
+vgate_0 gate_0 0 pwl(0 0 {record_start+clean} 0 {record_start+clean+1n} 1 {record_start+clean+segment} 1 {record_start+clean+segment+1n} 0)
+vgate_1 gate_1 0 pwl(0 0 {record_start+clean+segment} 0 {record_start+clean+segment+1n} 1 {record_start+clean+2*segment} 1 {record_start+clean+2*segment+1n} 0)
+vgate_2 gate_2 0 pwl(0 0 {record_start+clean+2*segment} 0 {record_start+clean+2*segment+1n} 1 {record_start+clean+3*segment} 1 {record_start+clean+3*segment+1n} 0)
+vgate_3 gate_3 0 pwl(0 0 {record_start+clean+3*segment} 0 {record_start+clean+3*segment+1n} 1)
 bripple avdd_ripple avdd_source v=v(gate_0)*v(square_0)+v(gate_1)*v(square_1)+v(gate_2)*v(square_2)+v(gate_3)*v(square_3)
 rsupply avdd_ripple avdd_wire 1
 lsupply avdd_wire avdd 1n
@@ -38,7 +39,7 @@ vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
 * 100 nA through the 1 nF Cdl from record_start on
-vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+5*segment+20u} {1.25+0.1e3*(5*segment+20u)})
+vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+clean+4*segment+20u} {1.25+0.1e3*(clean+4*segment+20u)})
 rvsrc vsrc_source vsrc 1k
 
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
@@ -56,7 +57,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 170u
+tran 20n 180u
 write ripple.raw v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

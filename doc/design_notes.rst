@@ -483,6 +483,20 @@ The power-down current read 556 nA at ff.
    53 nA at 190 us. The bench now averages from 100 us to 120 us, which
    still reads high by the remaining charging current.
 
+The channel row read 1.63% to 1.89% FS once the command corners left S2.
+   With every corner 2.5 us before an S2, the window that holds the corner
+   was the one left out, and the next window, 7.5 us after the corner, was
+   judged. It read up to 2.26% FS at tt (first clean-clone run of the
+   channel bench with the corners moved, schematic with the extracted core),
+   because the cell current still lags the replica by the potentiostat's
+   closed-loop response. The settling conversion is the next window after a
+   corner, as the plan's second reading defines it, so the measurement now
+   leaves out every window that holds a corner and the next window after
+   it. The same records then read 0.014% to 0.020% FS. The linearity levels
+   were lengthened to three conversions and the ripple bench's clean segment
+   to 30 us, so that each still holds a judged conversion. The memory that
+   this hides is measured apart by the ``memory`` bench.
+
 An ngspice ``let`` with ``>`` wrote to a file.
    Inside a control command, ``>`` redirects the output. The bench uses
    ``gt``, and computes times with vector operations so that no failed

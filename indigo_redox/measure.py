@@ -109,11 +109,13 @@ def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_d
 
 
 def settling_mask(conversions, corners):
-    """True for the first conversion whose window ends after each stimulus corner."""
+    """True for every conversion whose window holds a stimulus corner, and for the next window after it."""
     mask = np.zeros(len(conversions), dtype=bool)
+    starts = np.array([conversion.s1 for conversion in conversions])
     ends = np.array([conversion.s2 for conversion in conversions])
     for corner in corners:
-        after = np.flatnonzero(ends > corner)
+        mask |= (starts < corner) & (ends > corner)
+        after = np.flatnonzero(starts > corner)
         if after.size:
             mask[after[0]] = True
     return mask
@@ -234,8 +236,10 @@ def ripple(path, readout="xdut.xreadout", gates=4, current=VECTORS["current"]):
         raise MeasurementError("the ripple gates must switch on in order, after the record starts")
     boundaries.append(float(time[-1]))
 
+    settling = settling_mask(conversions, corners)
+
     def segment(start, stop):
-        chosen = [c for c in conversions if c.s1 > start and c.s2 < stop]
+        chosen = [c for c, flag in zip(conversions, settling) if c.s1 > start and c.s2 < stop and not flag]
         # the first conversion after a boundary carries the change itself
         ends = [c.s2 for c in conversions if c.s2 > start]
         if ends:

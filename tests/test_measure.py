@@ -74,6 +74,16 @@ def test_first_conversion_after_a_corner_is_settling(tmp_path):
     assert conversions[5].s2 > corner > conversions[4].s2
 
 
+def test_a_corner_inside_a_window_makes_two_settling_conversions(tmp_path):
+    vectors = record(ramp)
+    corner = START + 5 * FRAME + 24 * PERIOD
+    vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START, corner])
+    path = write(tmp_path / "corner.raw", vectors)
+    conversions, settling, _ = measure.channel(path)
+    assert list(np.flatnonzero(settling)) == [0, 5, 6]
+    assert conversions[5].s1 < corner < conversions[5].s2 < conversions[6].s1
+
+
 @pytest.mark.parametrize("values", [[-3e-9, 2e-9], [2e-9, -3e-9]])
 def test_worst_keeps_the_larger_magnitude_in_either_order(values):
     assert measure.worst(values) == -3e-9
