@@ -43,6 +43,11 @@ lint we int_out 1e15
 * cds stage, in auto-zero
 xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
 
+* With the extracted core the operating point at ss turned to nan in every
+* stepping method. A 1 Tohm shunt on each node lets it converge, and its
+* current noise at WE is some five orders below the row.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set sqrnoise

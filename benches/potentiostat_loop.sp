@@ -46,6 +46,9 @@ lint we int_out 1g
 * cds stage, in auto-zero
 xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
 
+* The extracted core's integrating operating point fails at ss without a shunt
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(ce) v(cell_ce) v(int_out) i(vprobe)

@@ -347,6 +347,20 @@ The linearity bench found no sequencer.
    run because ``build/rtl/indigo_seq.vvp`` had not been compiled in the
    fresh worktree. ``make pex-sim`` now depends on ``make build``.
 
+The extracted core broke three benches in the first clean-clone run with it.
+   The ``model`` bench looked for the core's switches by their schematic
+   names, which the extracted netlist does not keep, and its .noise
+   operating point at ss turned to nan in every stepping method. The
+   integrating cases of ``potentiostat_loop`` at ss found no operating point,
+   and ``potentiostat_ripple`` at tt and ss settled with WE and int_out near
+   AVDD (int_out 1.65 V above VREF at ss). The model now finds the core's
+   switches by their gate nets, and the three decks carry a 1 Tohm shunt on
+   each node (``potentiostat_ripple`` also a nodeset of WE and int_out at
+   VREF), as ``cds_loop`` already did. With the extracted core, ``signoff
+   sim`` then read a noise estimate of 116.8, 108.3 and 129.8 pA at tt, ss
+   and ff, a loop phase margin of at least 74.8 deg, and ripple of at most
+   13.9 uV at CE and 21.2 uV at WE.
+
 Bias, level shifter and sample-and-hold
 ---------------------------------------
 

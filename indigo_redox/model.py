@@ -32,22 +32,18 @@ RST_TO_S1 = 2.5e-6
 NOISE_DECK = "benches/model_noise.sp"
 CHECK_DECK = "benches/model_checks.sp"
 
-# instance paths of every switch in the integrating state, on or off
-SWITCHES = [
+# instance paths of the potentiostat's switches in the integrating state, on or off
+POTENTIOSTAT_SWITCHES = [
     "xpotentiostat.xcontrol.xs1",
     "xpotentiostat.xcontrol.xs2",
     "xpotentiostat.xcontrol.xs3",
     "xpotentiostat.xcontrol.xscen",
     "xpotentiostat.xcontrol.xscep",
-    "xcore.xmrstn",
-    "xcore.xmrstp",
-    "xcore.xmintn",
-    "xcore.xmintp",
-    "xcore.xmparkn",
-    "xcore.xmparkp",
-    "xcore.xmazn",
-    "xcore.xmazp",
 ]
+
+# the core's switches are found by their gates, because the extracted core renames its devices
+CORE_INSTANCE = "xcore"
+CORE_SWITCH_GATES = ("rst", "rstb", "park", "parkb", "az", "azb")
 
 
 FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small")
@@ -242,16 +238,42 @@ def noise_terms(frequency, names, densities, capacitance):
     return terms, charge * total
 
 
-def switch_terms(frequency, names, densities, capacitance):
-    """In-band current of each switch, and the most negative density among its generators."""
+def core_switches(netlist):
+    """Devices of the integrator core whose gate is a switch control and whose channel is not shorted.
+
+    Returns {label: [instance paths]}, the label being the gate net and the device type.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    found = re.search(r"(?ims)^\.subckt\s+indigo_integrator_core\b(.*?)^\.ends", text)
+    if not found:
+        raise ModelError(f"{netlist}: no subcircuit indigo_integrator_core")
+    switches = {}
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        name, drain, gate, source, _, model = (field.lower() for field in fields[:6])
+        if gate in CORE_SWITCH_GATES and drain != source and model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            label = f"{gate}_{model[-4]}"
+            switches.setdefault(label, []).append(f"{CORE_INSTANCE}.{name}")
+    if not switches:
+        raise ModelError(f"{netlist}: the integrator core has no switch devices")
+    return switches
+
+
+def switch_terms(frequency, names, densities, capacitance, switches):
+    """In-band current of each switch, and the most negative density among its generators.
+
+    switches maps a label to the instance paths of its devices.
+    """
     generators = split_generators(names)
     result = {}
-    for switch in SWITCHES:
-        mine = [index for index in generators if f".{switch}." in "." + names[index][len("onoise_"):]]
+    for label, paths in switches.items():
+        mine = [index for index in generators if any(f".{path}." in "." + names[index][len("onoise_"):] for path in paths)]
         if not mine:
-            raise ModelError(f"the .noise plot has no generator of the switch {switch}")
+            raise ModelError(f"the .noise plot has no generator of the switch {label}")
         density = densities[:, mine].sum(axis=1)
-        result[switch] = (inband_current(folded_power(frequency, capacitance**2 * np.maximum(density, 0))), float(densities[:, mine].min()))
+        result[label] = (inband_current(folded_power(frequency, capacitance**2 * np.maximum(density, 0))), float(densities[:, mine].min()))
     return result
 
 
@@ -312,8 +334,10 @@ def noise(folder, header, netlist, temperature):
     if negative:
         raise ModelError(f"negative noise from {', '.join(negative[:5])}")
 
-    for switch, (current, lowest) in switch_terms(frequency, names, densities, capacitors.integrating).items():
-        report(f"switch_{switch.split('.')[-1]}_pa_rms", current * 1e12)
+    switches = {path.split(".")[-1]: [path] for path in POTENTIOSTAT_SWITCHES}
+    switches.update({f"core_{label}": paths for label, paths in core_switches(netlist).items()})
+    for label, (current, lowest) in switch_terms(frequency, names, densities, capacitors.integrating, switches).items():
+        report(f"switch_{label}_pa_rms", current * 1e12)
 
     terms, charge_density = noise_terms(frequency, names, densities, capacitors.integrating)
     terms["rst_ktc"] = sampled_current(rst_charge(temperature, capacitors))
