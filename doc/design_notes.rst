@@ -497,6 +497,16 @@ The power-down current read 556 nA at ff.
    53 nA at 190 us. The bench now averages from 100 us to 120 us, which
    still reads high by the remaining charging current.
 
+The replica took its command from the pins.
+   Charge that the chip kicks into VSRC and VREF moved the reference with
+   it. The replica is now driven from the sources, and a second replica on
+   the pins is kept in the channel decks for comparison. In the clean-clone
+   CI run with the extracted core, the worst figures with the replica on
+   the sources and on the pins were 0.038% and 0.142% FS for channel_typ,
+   0.020% and 0.157% FS for channel, 0.0091% and 0.094% FS for linearity,
+   and 1.24 nA and 2.14 nA for ripple (ff, ripple phase 0 for both). The
+   pins' figure is printed as ``pins_replica_*`` and held to nothing.
+
 The channel row read 1.63% to 1.89% FS once the command corners left S2.
    With every corner 2.5 us before an S2, the window that holds the corner
    was the one left out, and the next window, 7.5 us after the corner, was

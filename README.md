@@ -29,66 +29,79 @@ that saw over-range and returns after two clean conversions, as at wake-up.
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as
-transistors, and none from the model or an extracted layout. They are the
-worst over the corners (tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives, ff
-3.6 V 85 C with bcs passives) as `signoff run signoff/indigo_redox.toml`
-reported them in the clean-clone CI run of 2026-12-23, which took 43 minutes
-on 8 cores.
+The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
+0 C with wcs passives, ff 3.6 V 85 C with bcs passives). Every analog block
+is transistors. The integrator core is its extracted layout, which Magic
+extracts from `build/gds/indigo_integrator_core.gds`, and every other block
+is its schematic. Most figures come from the clean-clone CI run of
+2026-12-23 (`.ci/run`, which runs `make check`). That run ended in
+`SIGNOFF FAIL`, because three benches could not run with the extracted core
+(see the design notes, Integrator core layout). They were fixed after it,
+and their figures, marked "after the run" below, come from `signoff sim` of
+each bench at every corner on the fixed decks. No figure comes from the
+behavioural model except the noise estimate, which the `model` bench
+computes from .noise runs.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.044 %FS | tt |
-| channel, ±500 nA with ripple | 0.5 %FS | 0.069 %FS | ss |
-| linearity, readout wrapper | 0.5 %FS | 0.142 %FS | ss |
-| supply rejection at 100 nA | 2.5 nA | 1.87 nA | ss, ripple phase 0.75 |
-| cell potential error | 15 mV | 0.53 mV | ff |
-| cell potential error, 30 mismatch samples | 15 mV | 2.38 mV | tt |
-| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset |
-| wake-up, PD release to VALID | 50 us | 41.2 us | every corner |
-| wake-up, first held output | 1 %FS | 0.59 %FS | ss |
-| AVDD current with PD asserted | 200 nA | 78 nA | ff |
-| active AVDD current | 1.4 mA | 1.17 mA | tt |
-| RE buffer phase margin | 50 deg | 68.6 deg | ff |
-| integrator phase margin | 50 deg | 109.9 deg | tt, Cdl 100 pF, in reset |
-| CDS stage phase margin | 50 deg | 69.8 deg | ff, auto-zero |
-| bias start-up | 10 us | 0.078 us | ss |
-| sequencer testbench failures | 0 | 0 | RTL |
-| sequencer reset test, unknown outputs | 0 | 0 | RTL |
-| ripple at CE and RE | 42 uV | 12.1 uV | ff |
-| ripple at WE | 31 uV | 21.7 uV | ss |
-| S&H gain | 0.97 min | 0.9986 | ss |
-| S&H gain flatness | 0.1 % | 0.047 % | ss |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| channel_typ, triangle record | 0.5 %FS | 0.038 %FS | tt | CI run |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.020 %FS | ss | CI run |
+| linearity, readout wrapper | 0.5 %FS | 0.0091 %FS | ss | CI run |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.24 nA | ff, ripple phase 0 | CI run |
+| memory of the previous conversion | 0.25 % | 2.33 % (missed) | ff | CI run |
+| step of E, cell potential after 50 us | 15 mV | STEP_CELL | STEP_CELL_WHERE | CI run |
+| step of E, held output after 50 us | 1 %FS | STEP_OUT | STEP_OUT_WHERE | CI run |
+| cell potential error | 15 mV | 0.39 mV | ff | CI run |
+| cell potential error, 30 mismatch samples | 15 mV | 2.81 mV | tt | CI run |
+| potentiostat loop phase margin | 50 deg | 74.8 deg | ff, Cdl 1 nF, in reset | after the run |
+| wake-up, PD release to VALID | 50 us | 41.2 us | every corner | CI run |
+| wake-up, first held output | 1 %FS | 0.63 %FS | ss | CI run |
+| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | RAMP_OUT | tt | CI run |
+| AVDD current with PD asserted | 200 nA | 90.8 nA | ff | CI run |
+| active AVDD current | 1.4 mA | 1.31 mA | ff | CI run |
+| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.8 pA | ff | after the run |
+| RE buffer phase margin | 50 deg | 70.9 deg | ff | CI run |
+| integrator phase margin, CE from the potentiostat | 50 deg | 69.2 deg | ff, Cdl 100 pF, in reset | CI run |
+| integrator core phase margin, core configuration | 50 deg | 69.2 deg | ff, Cdl 100 pF, in reset | CI run |
+| CDS stage phase margin | 50 deg | 70.5 deg | ff, auto-zero | CI run |
+| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | CI run |
+| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | CI run |
+| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.73 V | ff, ss | CI run |
+| level shifter delay into 50 fF | 3 ns | SHIFTER_DELAY | ss | CI run |
+| level shifter output after DVDD is lost | 300 mV | SHIFTER_LOST | ss | CI run |
+| sequencer testbench failures | 0 | 0 | RTL | CI run |
+| sequencer reset test, unknown outputs | 0 | 0 | RTL | CI run |
+| ripple at CE and RE | 42 uV | 13.9 uV | ff | after the run |
+| ripple at WE | 31 uV | 21.2 uV | ss | after the run |
+| S&H gain | 0.97 min | 0.9986 | ss | CI run |
+| S&H gain flatness | 0.1 % | 0.047 % | ss | CI run |
 
-The DVDD current with PD asserted, reported without a limit, is 181 to
+The stretch rows read as follows. The noise estimate misses 60 pA at every
+corner (108.3 to 129.8 pA, after the run). The channel error at Cdl 100 pF
+reads CDL100 and at 10 nF CDL10N (tt, CI run), against 0.5 %FS.
+
+The drawn integrator core measures 339.6 um by 248.7 um (84,459 um²,
+`indigo_integrator_core.area_um2` in the core configuration). Its
+configuration, `signoff/indigo_integrator_core.toml`, ended in
+`SIGNOFF PASS` in the same CI run: DRC clean, LVS matched, extracted, and the
+planted Cint fault caught by LVS.
+
+The DVDD current with PD asserted, reported without a limit, is 182 to
 385 nA. The clock keeps running in the bench, so this includes the switching
-of the clock buffer. The
-conversion gain is -0.761 mV/nA at tt, -0.69 at ss and -0.84 at ff, because
-Cint follows the capacitor corner. The first conversion after each corner of
-the command is a settling conversion. It is printed apart and not held to the
-row, and it reads up to 2.6 %FS in the triangle record at tt.
+of the clock buffer. The conversion gain is -0.757 mV/nA at tt, -0.688 at ss
+and -0.838 at ff, because Cint follows the capacitor corner. Each window that
+holds a corner of the command, and the next window after it, are settling
+conversions. They are printed apart and not held to the row. In the
+triangle record at tt they read up to 36 %FS, and in the channel record up
+to 46 %FS, because the cell current lags the replica by the potentiostat's
+closed-loop response. The replica on the VSRC and VREF pins, printed beside
+the figure for comparison, reads 0.142 %FS in the triangle record and up to
+0.157 %FS in the channel record.
 
-Since that run the integrator core has been drawn, and every bench now
-simulates its extracted netlist in place of the schematic with estimated wire
-loads. The whole run has not been repeated on it. On the extracted core at tt,
-`signoff sim signoff/indigo_redox.toml linearity --corner tt` reads
-0.102 %FS. The core's own configuration,
-`signoff/indigo_integrator_core.toml`, passes drc, lvs and pex, and its
-phase-margin row reads at least 105.4 deg over tt, ss and ff (tt, Cdl 100 pF,
-in reset). The drawn core is described in the integrator core layout
-document.
-
-The noise row is newer than that run. The model estimates it from .noise runs
-of the schematic at 119.0 pA at tt, 110.2 pA at ss and 132.6 pA at ff,
-against 150 pA (`signoff sim` of the model bench, as recorded in
-`doc/design_notes.rst`). The model's agreement and the sequencer's timing rows
-are not measured yet, because the model's gain term and the OpenROAD flow are
-not built.
-`signoff/pending` lists these and every other part not built.
-
-The operating point of channel_typ, channel and wakeup converged only by
-ngspice's transient fallback, which signoff notes. Their supplies start at
-zero, so the fallback starts from the unpowered circuit.
+The model's agreement and the sequencer's timing rows are not measured yet,
+because the model's gain term and the OpenROAD flow are not built.
+`signoff/pending` lists these, the rows that miss and every other part not
+built.
 
 ## Pins
 
