@@ -497,6 +497,14 @@ The power-down current read 556 nA at ff.
    53 nA at 190 us. The bench now averages from 100 us to 120 us, which
    still reads high by the remaining charging current.
 
+The channel at Cdl = 10 nF gave no figure.
+   At wake-up an over-range held a frame, so SH did not track in it, and the
+   measurement paired that frame's S1 with the next frame's S2 and stopped
+   with "phases out of order". It now skips a window whose S2 comes more
+   than two window lengths after its S1, as a frame held through over-range
+   has none. Read again, the record of the clean-clone CI run gives 25% FS at
+   tt, which the stretch row records.
+
 The replica took its command from the pins.
    Charge that the chip kicks into VSRC and VREF moved the reference with
    it. The replica is now driven from the sources, and a second replica on

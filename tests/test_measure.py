@@ -155,3 +155,26 @@ def test_replica_on_the_pins_missing_fails(tmp_path):
     vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START])
     path = write(tmp_path / "channel.raw", vectors)
     assert measure.main(["channel", str(path), "--pins-replica", "i(v.xreplica_pins.vreplica)"]) == 1
+
+
+def test_a_frame_held_through_over_range_gives_no_conversion(tmp_path):
+    vectors = record(ramp)
+    time = vectors["time"]
+    held = (time > START + 5 * FRAME) & (time < START + 6 * FRAME)
+    vectors["v(xdut.xreadout.sh)"] = np.where(held, 0.0, vectors["v(xdut.xreadout.sh)"])
+    vectors["v(vsrc_source)"] = stimulus(time, [START])
+    conversions = measure.extract(
+        time,
+        vectors["v(xdut.xreadout.az)"],
+        vectors["v(xdut.xreadout.sh)"],
+        vectors["v(vout)"],
+        vectors["i(v.xreplica.vreplica)"],
+    )
+    full = measure.extract(
+        time,
+        vectors["v(xdut.xreadout.az)"],
+        record(ramp)["v(xdut.xreadout.sh)"],
+        vectors["v(vout)"],
+        vectors["i(v.xreplica.vreplica)"],
+    )
+    assert len(conversions) == len(full) - 1

@@ -49,8 +49,8 @@ computes from .noise runs.
 | linearity, readout wrapper | 0.5 %FS | 0.0091 %FS | ss | CI run |
 | supply rejection at 100 nA, 16 phases | 2.5 nA | 1.24 nA | ff, ripple phase 0 | CI run |
 | memory of the previous conversion | 0.25 % | 2.33 % (missed) | ff | CI run |
-| step of E, cell potential after 50 us | 15 mV | STEP_CELL | STEP_CELL_WHERE | CI run |
-| step of E, held output after 50 us | 1 %FS | STEP_OUT | STEP_OUT_WHERE | CI run |
+| step of E, cell potential after 50 us | 15 mV | 0.78 mV | ss | CI run |
+| step of E, held output after 50 us | 1 %FS | 0.52 %FS | ff | CI run |
 | cell potential error | 15 mV | 0.39 mV | ff | CI run |
 | cell potential error, 30 mismatch samples | 15 mV | 2.81 mV | tt | CI run |
 | potentiostat loop phase margin | 50 deg | 74.8 deg | ff, Cdl 1 nF, in reset | after the run |
@@ -78,7 +78,11 @@ computes from .noise runs.
 
 The stretch rows read as follows. The noise estimate misses 60 pA at every
 corner (108.3 to 129.8 pA, after the run). The channel error at Cdl 100 pF
-reads CDL100 and at 10 nF CDL10N (tt, CI run), against 0.5 %FS.
+reads 0.18 %FS (tt, CI run) against 0.5 %FS. At 10 nF the CI run's
+measurement stopped at a frame that an over-range had held through wake-up,
+which it took for phases out of order. The measurement now skips such a
+frame, and read on that run's record it gives 25 %FS, because each reset
+disturbance relaxes with Rs Cdl = 10 us.
 
 The drawn integrator core measures 339.6 um by 248.7 um (84,459 um²,
 `indigo_integrator_core.area_um2` in the core configuration). Its
