@@ -64,24 +64,20 @@ def test_swapped_phase_edges_fail(tmp_path):
         measure.channel(path)
 
 
-def test_first_conversion_after_a_corner_is_settling(tmp_path):
+@pytest.mark.parametrize(
+    "tick, settling",
+    [(4, [0, 5]), (24, [0, 5, 6])],
+    ids=["corner before S1, the next window", "corner inside a window, it and the next"],
+)
+def test_settling_conversions_after_a_corner(tmp_path, tick, settling):
     vectors = record(ramp)
-    corner = START + 5 * FRAME + 4 * PERIOD
+    corner = START + 5 * FRAME + tick * PERIOD
     vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START, corner])
     path = write(tmp_path / "corner.raw", vectors)
-    conversions, settling, _ = measure.channel(path)
-    assert list(np.flatnonzero(settling)) == [0, 5]
-    assert conversions[5].s2 > corner > conversions[4].s2
-
-
-def test_a_corner_inside_a_window_makes_two_settling_conversions(tmp_path):
-    vectors = record(ramp)
-    corner = START + 5 * FRAME + 24 * PERIOD
-    vectors["v(vsrc_source)"] = stimulus(vectors["time"], [START, corner])
-    path = write(tmp_path / "corner.raw", vectors)
-    conversions, settling, _ = measure.channel(path)
-    assert list(np.flatnonzero(settling)) == [0, 5, 6]
-    assert conversions[5].s1 < corner < conversions[5].s2 < conversions[6].s1
+    conversions, flags, _ = measure.channel(path)
+    assert list(np.flatnonzero(flags)) == settling
+    first_after = [c for c in conversions if c.s1 > corner][0]
+    assert conversions.index(first_after) == settling[-1]
 
 
 @pytest.mark.parametrize("values", [[-3e-9, 2e-9], [2e-9, -3e-9]])

@@ -67,8 +67,8 @@ computes from .noise runs.
 | bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | CI run |
 | BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | CI run |
 | over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.73 V | ff, ss | CI run |
-| level shifter delay into 50 fF | 3 ns | SHIFTER_DELAY | ss | CI run |
-| level shifter output after DVDD is lost | 300 mV | SHIFTER_LOST | ss | CI run |
+| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | CI run |
+| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | CI run |
 | sequencer testbench failures | 0 | 0 | RTL | CI run |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | CI run |
 | ripple at CE and RE | 42 uV | 13.9 uV | ff | after the run |
@@ -161,12 +161,13 @@ that the other tools are present.
 
 ## Run time
 
-The CI run (`make check`) took 43 minutes on 8 cores. channel_typ, 465 us of
-the whole channel, is its longest single run at about 40 minutes. On a
-2-core machine the whole run is expected to take about two and a half times
-as long. The integrator core's configuration, which `make check` now runs
-first, took about 12 minutes with `-j 2` on a shared machine, 11 of them in
-its 18 phase-margin runs.
+The clean-clone CI run of 2026-12-23 took RUNTIME on 8 cores, against the
+120 minutes that CI allows and the 30 minutes that it aims at, so the CI
+time is not met. Its first twenty minutes shared the machine with two
+single-corner runs. The whole-channel runs take most of it: the twelve
+ripple runs about 20 minutes each, channel_typ about 40, wakeup_ramp about
+32 and the step runs about 25, one ngspice thread each. The integrator core's
+configuration, which `make check` runs first, took about 6 minutes.
 
 ## Documents
 
