@@ -56,7 +56,7 @@ computes from .noise runs.
 | potentiostat loop phase margin | 50 deg | 74.8 deg | ff, Cdl 1 nF, in reset | after the run |
 | wake-up, PD release to VALID | 50 us | 41.2 us | every corner | CI run |
 | wake-up, first held output | 1 %FS | 0.63 %FS | ss | CI run |
-| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | RAMP_OUT | tt | CI run |
+| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 49.8 %FS (missed) | tt | `signoff sim` before the run, which had not reached it when this was written |
 | AVDD current with PD asserted | 200 nA | 90.8 nA | ff | CI run |
 | active AVDD current | 1.4 mA | 1.31 mA | ff | CI run |
 | noise, 1 to 100 Hz, estimate | 150 pA rms | 129.8 pA | ff | after the run |
@@ -161,9 +161,10 @@ that the other tools are present.
 
 ## Run time
 
-The clean-clone CI run of 2026-12-23 took RUNTIME on 8 cores, against the
-120 minutes that CI allows and the 30 minutes that it aims at, so the CI
-time is not met. Its first twenty minutes shared the machine with two
+The clean-clone CI run of 2026-12-23 started at 05:56 UTC on 8 cores and
+had not finished at 08:13 UTC, over 2 hours and 15 minutes later, with
+wakeup_ramp still running. That is beyond the 120 minutes that CI allows
+and the 30 minutes that it aims at, so the CI time is not met. Its first twenty minutes shared the machine with two
 single-corner runs. The whole-channel runs take most of it: the twelve
 ripple runs about 20 minutes each, channel_typ about 40, wakeup_ramp about
 32 and the step runs about 25, one ngspice thread each. The integrator core's
