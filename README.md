@@ -34,9 +34,9 @@ The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 is transistors. The integrator core is its extracted layout, which Magic
 extracts from `build/gds/indigo_integrator_core.gds`, and every other block
 is its schematic. Most figures come from the clean-clone CI run of
-2026-12-23 (`.ci/run`, which runs `make check`). That run ended in
-`SIGNOFF FAIL`, because three benches could not run with the extracted core
-(see the design notes, Integrator core layout). They were fixed after it,
+2026-12-23 (`.ci/run`, which runs `make check`). In that run three benches
+could not run with the extracted core (see the design notes, Integrator
+core layout), which signoff counts as failures, so the run is not green. They were fixed after it,
 and their figures, marked "after the run" below, come from `signoff sim` of
 each bench at every corner on the fixed decks. No figure comes from the
 behavioural model except the noise estimate, which the `model` bench
