@@ -67,7 +67,7 @@ def test_white_sequence_share_of_the_band():
 
 
 def test_noise_plot_generators_add_up_and_split():
-    frequency, names, densities = model.read_noise(CASES / "noise_plot.raw")
+    frequency, names, densities = model.read_noise(CASES / "noise_plot.txt")
     generators = model.split_generators(names)
     assert "onoise_n.xm.nsg13_hv_nmos" not in [names[index] for index in generators]
     assert "onoise_n.xr.nr1_body thermal noise" in [names[index] for index in generators]
@@ -85,7 +85,7 @@ def test_generator_groups_follow_the_instance_path():
 
 
 def test_cut_noise_plot_is_refused(tmp_path):
-    text = (CASES / "noise_plot.raw").read_text().splitlines()
+    text = (CASES / "noise_plot.txt").read_text().splitlines()
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-5]) + "\n")
     with pytest.raises(model.ModelError):
