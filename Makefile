@@ -58,11 +58,14 @@ test: build/python.stamp
 pending:
 	@cat signoff/pending
 
+# both configurations at once, the core's log printed after the channel's
 check: build test
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	signoff run $(CORE_CONFIG) > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$core; core=$$?; \
+	cat build/core-signoff.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$channel -eq 0 && test $$core -eq 0
 
 clean:
 	rm -rf build

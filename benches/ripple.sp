@@ -14,12 +14,14 @@ indigo-redox supply rejection, shift at 100 nA with AVDD ripple at four phases a
 
 * supplies; the ripple is off, then on in four segments at ripple_phase plus 0, 1/16,
 * 2/16 and 3/16 of its period, so the four locked runs sample 16 phases
+* Each square starts a whole number of periods late and runs only through its own
+* segment, because a pulse source sets solver breakpoints even while it is gated off.
 * supplies and references rise from zero, so the operating point is the unpowered one
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
-vsquare_0 square_0 0 pulse(-15m 15m {ripple_phase*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
-vsquare_1 square_1 0 pulse(-15m 15m {(ripple_phase+0.0625)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
-vsquare_2 square_2 0 pulse(-15m 15m {(ripple_phase+0.125)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
-vsquare_3 square_3 0 pulse(-15m 15m {(ripple_phase+0.1875)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period})
+vsquare_0 square_0 0 pulse(-15m 15m {(ripple_phase+floor((record_start+clean)/ripple_period)-1)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period} {floor(segment/ripple_period)+3})
+vsquare_1 square_1 0 pulse(-15m 15m {(ripple_phase+0.0625+floor((record_start+clean+segment)/ripple_period)-1)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period} {floor(segment/ripple_period)+3})
+vsquare_2 square_2 0 pulse(-15m 15m {(ripple_phase+0.125+floor((record_start+clean+2*segment)/ripple_period)-1)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period} {floor(segment/ripple_period)+3})
+vsquare_3 square_3 0 pulse(-15m 15m {(ripple_phase+0.1875+floor((record_start+clean+3*segment)/ripple_period)-1)*ripple_period} 1n 1n {0.5*ripple_period-1n} {ripple_period} {floor(2*segment/ripple_period)+3})
 vgate_0 gate_0 0 pwl(0 0 {record_start+clean} 0 {record_start+clean+1n} 1 {record_start+clean+segment} 1 {record_start+clean+segment+1n} 0)
 vgate_1 gate_1 0 pwl(0 0 {record_start+clean+segment} 0 {record_start+clean+segment+1n} 1 {record_start+clean+2*segment} 1 {record_start+clean+2*segment+1n} 0)
 vgate_2 gate_2 0 pwl(0 0 {record_start+clean+2*segment} 0 {record_start+clean+2*segment+1n} 1 {record_start+clean+3*segment} 1 {record_start+clean+3*segment+1n} 0)
