@@ -66,6 +66,10 @@ xg3 avdd_g gref acin gain_cell vset=1.25
 xg4 avdd_g gref acin gain_cell vset=1.5
 xg5 avdd_g gref acin gain_cell vset=1.77
 
+* The servo loops also solve with every output near -60 V, which gmin stepping found at ff
+* in reset, so each copy starts at its level.
+.nodeset v(xg1.out)=0.73 v(xg2.out)=1.0 v(xg3.out)=1.25 v(xg4.out)=1.5 v(xg5.out)=1.77
+
 .options method=gear reltol=1e-4
 .save v(int_out) v(vref) i(vprobe) v(xg1.out) v(xg2.out) v(xg3.out) v(xg4.out) v(xg5.out)
 

@@ -361,6 +361,52 @@ The extracted core broke three benches in the first clean-clone run with it.
    and ff, a loop phase margin of at least 74.8 deg, and ripple of at most
    13.9 uV at CE and 21.2 uV at WE.
 
+The extracted core doubled the whole-channel simulation time.
+   Magic writes one PSP instance for each drawn finger, and the core was
+   drawn in fingers of 10 um and less, so its extracted netlist held 325 MOS
+   instances (286 compared by LVS and 39 rail dummies) against the
+   schematic's 68 devices. Device evaluation takes most of ngspice's time,
+   so the whole-channel benches ran at about 4.4 s per simulated microsecond
+   instead of 2.2 s with the schematic core, and the clean-clone CI run went
+   over its 120 minutes. The rail dummies cost little. The core was redrawn
+   with the large devices in fingers of 12.5 to 50 um, at the same total
+   width and length of every device, and the extracted netlist of ``signoff run
+   signoff/indigo_integrator_core.toml`` now holds 105 MOS instances, 75
+   compared and 30 rail dummies. That run ended in ``SIGNOFF PASS`` with a
+   core phase margin of at least 73.5 deg (ff, Cdl 100 pF, in reset). On
+   the extracted core, ``signoff sim signoff/indigo_redox.toml linearity
+   --corner tt`` took 11 minutes 24 seconds for its 337.5 us (2.0 s per
+   simulated microsecond) and read 0.0040 %FS, 0.080 %FS with the replica
+   on the pins, and ``signoff sim signoff/indigo_redox.toml integrator_loop
+   --corner ff`` read a worst phase margin of 73.5 deg, against 69.2 deg on
+   the earlier layout.
+
+The wide tail fingers lowered the tail current by 5%.
+   The tail diode keeps its single 4 um finger, a 35th of the tail's total
+   width, while the tail is drawn in 17.5 um fingers, and the narrow finger
+   carries more current for each micrometre. A plain ngspice operating point
+   of the schematic at tt reads 318 uA in the tail instead of 334 uA, and
+   38.5 uA instead of 34.0 uA in each output branch. The open-loop gain on
+   the extracted core at tt fell from 110.3 dB to 108.7 dB and the phase
+   margin rose (``signoff sim signoff/indigo_redox.toml integrator_loop
+   --corner tt``). The tail mirror alone, in plain ngspice at tt, gave 4.8%
+   less current with 17.5 um fingers and 7.6% less with 35 um, so 17.5 um
+   was kept.
+
+The ring corners broke the contact spacing rule.
+   The first DRC of the redrawn core found 12 Cnt.b violations where the
+   sides of two guard rings meet their bottom and top bars. The tap PCell
+   centres its contacts along a side, and for those lengths the first
+   contact came 0.17 um from the bar's last row. The script now lengthens
+   such a ring by 0.1 um steps until the contact clears.
+
+The open-loop gain read 1.2 dB at ff in reset.
+   On the redrawn core the five gain copies of the ``integrator_loop`` bench
+   settled with every output near -60 V in the reset cases at ff, a second
+   solution of their ideal servo loops that gmin stepping reached. A nodeset
+   now starts each copy at its level, and the same runs read 111.4 dB. The
+   figure is held to no row.
+
 Bias, level shifter and sample-and-hold
 ---------------------------------------
 

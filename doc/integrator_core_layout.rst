@@ -4,8 +4,8 @@ Integrator core layout
 The integrator core (``indigo_integrator_core``) is the one drawn block of the
 channel. It is drawn by ``layout/indigo_integrator_core.py`` with klayout.db
 on the PCells of the IHP SG13G2 PDK, and ``make layout`` writes it to
-``build/gds/indigo_integrator_core.gds``. The cell measures 339.6 um by
-248.7 um (84,459 um²). The transistors are placed in rows on the left, the
+``build/gds/indigo_integrator_core.gds``. The cell measures 263.4 um by
+296.0 um (78,005 um²). The transistors are placed in rows on the left, the
 capacitor array on the right, and a column of vertical Metal3 spines, one for
 each net, runs between them. Every row and every channel of the array
 connects to the spines only.
@@ -19,19 +19,24 @@ well, implant and oxide layers hidden.
 Transistor rows
 ---------------
 
-Each schematic device is split into units of one to seven fingers. In every
-unit the source and drain strips rise on Metal1 to Metal2 tracks above the
-row, and the gates are joined by a poly bar under the fingers and dropped to
-Metal2 tracks below the row. Each row has one track for each of its nets, and
-the tracks run to the spines. A guard ring encloses every row (ptap1 around
-the NMOS rows, ntap1 around the PMOS rows) and is tied to the rail track
-where that track crosses its right side. The PMOS rows share one n-well at
-avdd, and the NMOS bulk is the substrate at vss.
+Each schematic device is drawn as one to four units of one to three fingers,
+so that the extracted netlist, which holds one MOS instance for each drawn
+finger, stays small enough for the whole-channel benches. In every unit the
+source and drain strips rise on Metal1 to Metal2 tracks above the row, and
+the gates are joined by a poly bar under the fingers and dropped to Metal2
+tracks below the row. Each row has one track for each of its nets, and the
+tracks run to the spines. A guard ring encloses every row (ptap1 around the
+NMOS rows, ntap1 around the PMOS rows) and is tied to the rail track where
+that track crosses its right side. The PMOS rows share one n-well at avdd,
+and the NMOS bulk is the substrate at vss.
 
-Every row ends in a dummy unit of its neighbour's size at each side. A dummy
-has its gate, source and drain on the row's rail, so LVS drops it. The
-schematic's own half-size switch dummies are drawn beside their switches
-and are compared like any other device.
+The rows are aligned on one vertical axis. The axis runs between the two
+input pair units of N3 and N4 and between the two middle references of P1,
+and the other rows are centred on it. Every group of matched devices ends in
+a dummy unit of its neighbour's size at each side. A dummy has its gate,
+source and drain on the row's rail, so LVS drops it. The schematic's own
+half-size switch dummies are drawn beside their switches and are compared
+like any other device.
 
 .. list-table::
    :header-rows: 1
@@ -49,46 +54,45 @@ and are compared like any other device.
      - gain-boost mirror load, NMOS cascode bias drop
      - 2 / 4, 2 / 3.5
      - the mirror pair side by side between dummies
-   * - N3, N4
-     - input pair (xminp, xminn)
-     - 10 / 2, 3 fingers a unit
-     - 10 units each, ABBAABBAAB in N3 and its mirror image in N4
-   * - N5
-     - input cascodes (xmcascinp, xmcascinn)
-     - 5 / 0.6, 2 fingers a unit
-     - ABBAABBAABBA
-   * - N6
-     - tail, tail diode, PMOS cascode bias sink
-     - 4 / 1, 7 fingers a unit
-     - the two mirror references among the five tail units
-   * - N7
-     - output-branch NMOS cascodes, NMOS cascode bias diode
-     - 5 / 1
-     - ABBAABBAAB, the diode, then the mirror image
-   * - N8
-     - NMOS sinks
-     - 5 / 3
-     - ABBAABBAAB followed by its mirror image
-   * - P1, P2
+   * - N3
+     - NMOS sinks, input pair (xminp, xminn), input cascodes
+     - 25 / 3, 50 / 2, 30 / 0.6
+     - sinks ABBA, pair AB on the axis (3 fingers a unit), cascodes ABBA
+   * - N4
+     - tail with the tail diode and PMOS cascode bias sink, input pair,
+       output-branch NMOS cascodes with their bias diode
+     - 17.5 / 1 (references 4 / 1), 50 / 2, 25 / 1 (diode 15 / 1)
+     - two tail units each side of the references, pair BA on the axis,
+       cascodes AB, the diode, BA
+   * - P1
      - top PMOS sources with the ib mirror references
-     - 5 / 2
-     - 20 fingers of each side in each row, interleaved and mirrored about
-       the references, P2 the complement of P1
+     - 50 / 2 (references 10 / 2 and 5 / 2)
+     - AB, the four references about the axis, BA
+   * - P2
+     - PMOS cascodes with their bias diode, gain-boost pair, PMOS cascode
+       bias drop
+     - 12.5 / 1 (diode 10 / 1), 2 / 2, 2 / 2.5
+     - AB, the diode, BA, then the pair side by side between dummies
    * - P3
-     - PMOS cascodes, PMOS cascode bias diode
-     - 5 / 1
-     - ABBAA, the diode, BBABA
-   * - P4
-     - gain-boost pair, PMOS cascode bias drop
-     - 2 / 2, 2 / 2.5
-     - the pair side by side between dummies
-   * - P5
      - RST, park, int and AZ switches (PMOS) with their dummies
      - 2 to 4 / 0.45
      - each switch beside its dummy
 
-Rows are numbered from the bottom of the cell. The whole NMOS block and the
-whole PMOS block are each covered by thick gate oxide.
+Rows are numbered from the bottom of the cell. The input pair's four units
+form a cross-coupled quad across N3 and N4, with a dummy finger of 50 um at
+each side in both rows. The whole NMOS block and the whole PMOS block are
+each covered by thick gate oxide.
+
+The references keep the schematic's total width ratios, although their
+fingers are narrower than those of the devices that they mirror. A ring
+side whose length would put the tap PCell's first contact under 0.18 um from
+the corner's contacts is made 0.1 um longer until it clears.
+
+The netlist extracted by ``signoff run signoff/indigo_integrator_core.toml``
+holds 105 MOS instances, one for each drawn finger. 75 of them are compared
+by LVS, which merges the fingers of each device into the schematic's 68
+devices, and 30 are rail dummies. Before the wide fingers the extracted core
+held 325 (286 compared and 39 rail dummies).
 
 Capacitor array
 ---------------
@@ -143,10 +147,9 @@ Results
 -------
 
 The checks below come from ``signoff run signoff/indigo_integrator_core.toml``
-with every check named in ``--only``, on the layout as committed, which ended
-in ``SIGNOFF PASS`` (lock, lef, rebuilt and goals not applicable). The phase
-margin is simulated on the extracted core, with the CDS amplifier's schematic
-as the bench's load.
+on the layout as committed, which ended in ``SIGNOFF PASS`` (lock, lef,
+rebuilt and goals not applicable). The phase margin is simulated on the
+extracted core, with the CDS amplifier's schematic as the bench's load.
 
 .. list-table::
    :header-rows: 1
@@ -159,15 +162,15 @@ as the bench's load.
    * - lvs
      - 68 devices and 15 ports match
    * - pex
-     - 2,720 fF of wiring capacitance, no resistors
+     - 2,040 fF of wiring capacitance, no resistors
    * - integrator_core_phase_margin
-     - at least 105.4 deg (limit 50), worst at tt with Cdl 100 pF in reset.
-       The worst is 106.9 deg at ss and 108.5 deg at ff, and the 18 values
-       reach 122.2 deg
+     - at least 73.5 deg (limit 50), worst at ff with Cdl 100 pF in reset.
+       The worst is 74.2 deg at tt and 75.5 deg at ss, and the 18 values
+       reach 78.0 deg
    * - cint_unit_open fault
      - caught by lvs (one cap_cmim bottom plate on a net of its own)
    * - CELL.area_um2
-     - 84,459 um²
+     - 78,005 um²
 
 The extraction replaces the schematic's estimated wire loads. Its
 capacitance from each of those nets to vss compares with the estimates as
@@ -182,27 +185,27 @@ follows.
      - Extracted in total (fF)
    * - we
      - 60
-     - 231
-     - 382
+     - 189
+     - 326
    * - int_fb
      - 120
-     - 126
-     - 304
+     - 122
+     - 288
    * - cin_left
      - 40
-     - 46
-     - 144
+     - 47
+     - 127
    * - x
      - 50
-     - 33
-     - 155
+     - 32
+     - 148
    * - cds_out
      - 80
-     - 30
-     - 142
+     - 29
+     - 131
 
 The total includes the coupling to every other net. The largest couplings
-are we to int_fb (81 fF), which adds 1% to Cint, and int_fb to x (42 fF).
+are we to int_fb (76 fF), which adds 1% to Cint, and int_fb to x (45 fF).
 Both are linear, and the linearity bench on the extracted core at tt reads
-0.102 %FS with a conversion gain of -0.761 mV/nA (``signoff sim
+0.0040 %FS with a conversion gain of -0.761 mV/nA (``signoff sim
 signoff/indigo_redox.toml linearity --corner tt``).

@@ -59,6 +59,10 @@ def shapes_of(cell, name):
 # device rows
 # Each unit is (finger width, length, fingers, drain, gate, source). Strips alternate
 # source and drain from the left. Units tied wholly to the rail are layout dummies.
+# AXIS marks the gap that sits on the common vertical axis of the rows.
+
+AXIS = None
+
 
 def unit(width, length, fingers, drain, gate, source):
     return (width, length, fingers, drain, gate, source)
@@ -72,40 +76,35 @@ def pattern(order, a, b):
     return [a if letter == "a" else b for letter in order]
 
 
-top_left = unit(5, 2, 2, "fold_left", "ib", "avdd")
-top_right = unit(5, 2, 2, "fold_right", "ib", "avdd")
-pcasc_left = unit(5, 1, 1, "mirror", "pcasc_bias", "fold_left")
-pcasc_right = unit(5, 1, 1, "int_out", "pcasc_bias", "fold_right")
-pair_left = unit(10, 2, 3, "drain_left", "vref", "tail")
-pair_right = unit(10, 2, 3, "drain_right", "we", "tail")
-casc_left = unit(5, 0.6, 2, "fold_left", "ib", "drain_left")
-casc_right = unit(5, 0.6, 2, "fold_right", "ib", "drain_right")
-tail = unit(4, 1, 7, "tail", "tail_feed", "vss")
-ncasc_left = unit(5, 1, 1, "mirror", "ncasc_bias", "sink_left")
-ncasc_right = unit(5, 1, 1, "int_out", "boost_out", "sink_right")
-sink_left = unit(5, 3, 1, "sink_left", "mirror", "vss")
-sink_right = unit(5, 3, 1, "sink_right", "mirror", "vss")
+top_left = unit(50, 2, 2, "fold_left", "ib", "avdd")
+top_right = unit(50, 2, 2, "fold_right", "ib", "avdd")
+pcasc_left = unit(12.5, 1, 1, "mirror", "pcasc_bias", "fold_left")
+pcasc_right = unit(12.5, 1, 1, "int_out", "pcasc_bias", "fold_right")
+pair_left = unit(50, 2, 3, "drain_left", "vref", "tail")
+pair_right = unit(50, 2, 3, "drain_right", "we", "tail")
+casc_left = unit(30, 0.6, 1, "fold_left", "ib", "drain_left")
+casc_right = unit(30, 0.6, 1, "fold_right", "ib", "drain_right")
+tail = unit(17.5, 1, 2, "tail", "tail_feed", "vss")
+ncasc_left = unit(25, 1, 1, "mirror", "ncasc_bias", "sink_left")
+ncasc_right = unit(25, 1, 1, "int_out", "boost_out", "sink_right")
+sink_left = unit(25, 3, 1, "sink_left", "mirror", "vss")
+sink_right = unit(25, 3, 1, "sink_right", "mirror", "vss")
 
 PMOS_ROWS = [
-    [dummy(5, 2, 2, "avdd")] + pattern("ababababab", top_left, top_right)
-    + [unit(5, 2, 2, "ib", "ib", "avdd"), unit(5, 2, 2, "tail_feed", "ib", "avdd")]
-    + pattern("bababababa", top_left, top_right) + [dummy(5, 2, 2, "avdd")],
+    [dummy(50, 2, 1, "avdd"), top_left, top_right,
+     unit(10, 2, 1, "ncasc_bias", "ib", "avdd"), unit(10, 2, 1, "ib", "ib", "avdd"), AXIS,
+     unit(10, 2, 1, "tail_feed", "ib", "avdd"), unit(5, 2, 1, "boost_tail", "ib", "avdd"),
+     top_right, top_left, dummy(50, 2, 1, "avdd")],
 
-    [dummy(5, 2, 2, "avdd")] + pattern("bababababa", top_left, top_right)
-    + [unit(5, 2, 2, "ncasc_bias", "ib", "avdd"), unit(5, 2, 1, "boost_tail", "ib", "avdd"),
-       dummy(5, 2, 1, "avdd")]
-    + pattern("ababababab", top_left, top_right) + [dummy(5, 2, 2, "avdd")],
-
-    [dummy(5, 1, 1, "avdd")] + pattern("abbaa", pcasc_left, pcasc_right)
-    + [unit(5, 1, 2, "pcasc_bias", "pcasc_bias", "pcasc_mid")]
-    + pattern("bbaba", pcasc_left, pcasc_right) + [dummy(5, 1, 1, "avdd")],
-
-    [dummy(2, 2, 1, "avdd"),
-     unit(2, 2, 1, "boost_diode", "ncasc_mid", "boost_tail"),
-     unit(2, 2, 1, "boost_out", "sink_right", "boost_tail"),
-     dummy(2, 2, 1, "avdd"),
-     unit(2, 2.5, 1, "pcasc_mid", "pcasc_bias", "avdd"),
-     dummy(2, 2.5, 1, "avdd")],
+    [dummy(12.5, 1, 1, "avdd")] + pattern("ab", pcasc_left, pcasc_right)
+    + [unit(10, 1, 1, "pcasc_bias", "pcasc_bias", "pcasc_mid")]
+    + pattern("ba", pcasc_left, pcasc_right) + [dummy(12.5, 1, 1, "avdd")]
+    + [dummy(2, 2, 1, "avdd"),
+       unit(2, 2, 1, "boost_diode", "ncasc_mid", "boost_tail"),
+       unit(2, 2, 1, "boost_out", "sink_right", "boost_tail"),
+       dummy(2, 2, 1, "avdd"),
+       unit(2, 2.5, 1, "pcasc_mid", "pcasc_bias", "avdd"),
+       dummy(2, 2.5, 1, "avdd")],
 
     [dummy(4, 0.45, 1, "avdd"),
      unit(4, 0.45, 1, "we", "rst", "we"),
@@ -142,19 +141,16 @@ NMOS_ROWS = [
      unit(2, 3.5, 1, "ncasc_mid", "ncasc_bias", "vss"),
      dummy(2, 3.5, 1, "vss")],
 
-    [dummy(10, 2, 1, "vss")] + pattern("abbaabbaab", pair_left, pair_right) + [dummy(10, 2, 1, "vss")],
-    [dummy(10, 2, 1, "vss")] + pattern("baabbaabba", pair_left, pair_right) + [dummy(10, 2, 1, "vss")],
+    [dummy(25, 3, 1, "vss")] + pattern("abba", sink_left, sink_right) + [dummy(25, 3, 1, "vss")]
+    + [dummy(50, 2, 1, "vss"), pair_left, AXIS, pair_right, dummy(50, 2, 1, "vss")]
+    + [dummy(30, 0.6, 1, "vss")] + pattern("abba", casc_left, casc_right) + [dummy(30, 0.6, 1, "vss")],
 
-    [dummy(5, 0.6, 2, "vss")] + pattern("abbaabbaabba", casc_left, casc_right) + [dummy(5, 0.6, 2, "vss")],
-
-    [dummy(4, 1, 1, "vss"), tail, tail, unit(4, 1, 1, "tail_feed", "tail_feed", "vss"), tail,
-     unit(4, 1, 1, "pcasc_bias", "tail_feed", "vss"), tail, tail, dummy(4, 1, 1, "vss")],
-
-    [dummy(5, 1, 1, "vss")] + pattern("abbaabbaab", ncasc_left, ncasc_right)
-    + [unit(5, 1, 3, "ncasc_bias", "ncasc_bias", "ncasc_mid")]
-    + pattern("baabbaabba", ncasc_left, ncasc_right) + [dummy(5, 1, 1, "vss")],
-
-    [dummy(5, 3, 1, "vss")] + pattern("abbaabbaabbaabbaabba", sink_left, sink_right) + [dummy(5, 3, 1, "vss")],
+    [dummy(17.5, 1, 1, "vss"), tail, tail, unit(4, 1, 1, "tail_feed", "tail_feed", "vss"),
+     unit(4, 1, 1, "pcasc_bias", "tail_feed", "vss"), tail, tail, dummy(17.5, 1, 1, "vss")]
+    + [dummy(50, 2, 1, "vss"), pair_right, AXIS, pair_left, dummy(50, 2, 1, "vss")]
+    + [dummy(25, 1, 1, "vss")] + pattern("ab", ncasc_left, ncasc_right)
+    + [unit(15, 1, 1, "ncasc_bias", "ncasc_bias", "ncasc_mid")]
+    + pattern("ba", ncasc_left, ncasc_right) + [dummy(25, 1, 1, "vss")],
 ]
 
 UNIT_GAP = 1.0
@@ -164,7 +160,6 @@ BAND_GAP = 0.8
 RING_WIDTH = 1.0
 RING_MARGIN = 1.2
 ROW_GAP = 1.0
-CENTRE_X = 80.0
 
 connections = {}
 
@@ -178,23 +173,37 @@ def via1_stack(x, y):
     square("metal1", x, y, 0.29)
 
 
+def first_contact(cell):
+    return min(b.bottom for b in shapes_of(cell, "cont"))
+
+
 def cell_width(cell):
     return max(b.right for b in shapes_of(cell, "activ"))
 
 
-def row_cells(units, kind):
+def row_plan(units, kind):
     device = "pmosHV" if kind == "p" else "nmosHV"
-    # the PCell's w is the total over all fingers, so the finger width is multiplied out here
-    return [pcell(device, w=um(width * fingers), l=um(length), ng=str(fingers))
-            for width, length, fingers, *_ in units]
-
-
-def row_width(units, kind):
-    return sum(cell_width(cell) for cell in row_cells(units, kind)) + UNIT_GAP * (len(units) - 1)
+    devices, cells, offsets = [], [], []
+    axis = None
+    x = 0.0
+    for item in units:
+        if item is AXIS:
+            axis = x - UNIT_GAP / 2
+            continue
+        width, length, fingers, *_ = item
+        # the PCell's w is the total over all fingers, so the finger width is multiplied out here
+        cell = pcell(device, w=um(width * fingers), l=um(length), ng=str(fingers))
+        devices.append(item)
+        cells.append(cell)
+        offsets.append(x)
+        x += cell_width(cell) + UNIT_GAP
+    span = x - UNIT_GAP
+    return devices, cells, offsets, span / 2 if axis is None else axis, span
 
 
 def draw_row(units, kind, bottom):
     rail = "avdd" if kind == "p" else "vss"
+    units, cells, offsets, axis, span = row_plan(units, kind)
     height = max(width for width, *_ in units)
     gate_nets = sorted({gate for _, _, _, _, gate, _ in units})
     strip_nets = sorted({net for _, _, _, drain, _, source in units for net in (drain, source)})
@@ -208,14 +217,12 @@ def draw_row(units, kind, bottom):
                     for index, net in enumerate(strip_nets)}
     ring_high = device_y + height + BAND_GAP + TRACK_PITCH * len(strip_nets) + RING_MARGIN
 
-    # horizontal plan, centred on the common axis
-    cells = row_cells(units, kind)
-    widths = [cell_width(cell) for cell in cells]
-    span = sum(widths) + UNIT_GAP * (len(units) - 1)
-    x = CENTRE_X - span / 2
+    # horizontal plan on the common axis
+    origin = CENTRE_X - axis
     track_extent = {}
 
-    for (*_, drain, gate, source), cell, unit_width in zip(units, cells, widths):
+    for (*_, drain, gate, source), cell, offset in zip(units, cells, offsets):
+        x = origin + offset
         place(cell, x, device_y)
         strips = shapes_of(cell, "metal1")
         gates = shapes_of(cell, "gatpoly")
@@ -244,10 +251,8 @@ def draw_row(units, kind, bottom):
         via1_stack(centre, track)
         track_extent.setdefault(("g", gate), []).append(centre)
 
-        x += unit_width + UNIT_GAP
-
-    left = CENTRE_X - span / 2 - 2.0
-    right = CENTRE_X + span / 2 + 2.0
+    left = origin - 2.0
+    right = origin + span + 2.0
 
     # tracks out to the spines
     for (side, net), xs in track_extent.items():
@@ -259,6 +264,12 @@ def draw_row(units, kind, bottom):
     tap = "ntap1" if kind == "p" else "ptap1"
     outer = right - left
     inner = ring_high - ring_low - 2 * RING_WIDTH
+
+    # The tap PCell centres its contacts along a side, and some lengths put the first one
+    # under 0.18 um from the corner's contacts, so such a ring is made a little taller.
+    while first_contact(pcell(tap, w=um(RING_WIDTH), l=um(inner))) < 0.1:
+        ring_high += 0.1
+        inner += 0.1
     place(pcell(tap, w=um(outer), l=um(RING_WIDTH)), left, ring_low)
     place(pcell(tap, w=um(outer), l=um(RING_WIDTH)), left, ring_high - RING_WIDTH)
     place(pcell(tap, w=um(RING_WIDTH), l=um(inner)), left, ring_low + RING_WIDTH)
@@ -272,20 +283,20 @@ def draw_row(units, kind, bottom):
 
     # pSD also covers the gate bars, so no PMOS gate has n-doped poly up to its contacts
     if kind == "p":
-        box("psd", CENTRE_X - span / 2 - 0.18, device_y - 1.0,
-            CENTRE_X + span / 2 + 0.18, device_y + height + 0.4)
+        box("psd", origin - 0.18, device_y - 1.0, origin + span + 0.18, device_y + height + 0.4)
     return ring_high, (left, ring_low, right, ring_high)
 
 
 # spines
 PORTS = ["avdd", "vss", "vref", "we", "int_out", "int_fb", "x", "cds_out",
          "rst", "rstb", "park", "parkb", "az", "azb", "ib"]
-row_nets = {net for units in PMOS_ROWS + NMOS_ROWS for item in units for net in item[3:]}
+row_nets = {net for units in PMOS_ROWS + NMOS_ROWS for item in units if item is not AXIS for net in item[3:]}
 NETS = PORTS + sorted(row_nets - set(PORTS))
 SPINE_PITCH = 1.2
 SPINE_WIDTH = 0.5
-widest = max(row_width(units, kind) for rows, kind in ((PMOS_ROWS, "p"), (NMOS_ROWS, "n")) for units in rows)
-SPINE_START = CENTRE_X + widest / 2 + 6.0
+plans = [row_plan(units, kind) for rows, kind in ((PMOS_ROWS, "p"), (NMOS_ROWS, "n")) for units in rows]
+CENTRE_X = max(axis for *_, axis, span in plans) + 4.0
+SPINE_START = CENTRE_X + max(span - axis for *_, axis, span in plans) + 6.0
 SPINE_X = {net: SPINE_START + SPINE_PITCH * index for index, net in enumerate(NETS)}
 
 # transistor rows, nmos below pmos

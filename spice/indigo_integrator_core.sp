@@ -1,36 +1,36 @@
 .subckt indigo_integrator_core avdd vss vref we int_out int_fb x cds_out rst rstb park parkb az azb ib
 
 * bias
-xmbias ib ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ; 10 uA reference, same density as the top sources
+xmbias ib ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ; 10 uA reference at the top sources' density, a 10 um finger against their 50 um
 xmtailref tail_feed ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ; 10 uA into the tail diode
-xmtaildiode tail_feed tail_feed vss vss sg13_hv_nmos w=4u l=1u ng=1 ; a 35th of the tail
+xmtaildiode tail_feed tail_feed vss vss sg13_hv_nmos w=4u l=1u ng=1 ; a 35th of the tail, a 4 um finger against its 17.5 um
 xmncascref ncasc_bias ib avdd avdd sg13_hv_pmos w=10u l=2u ng=1 ; 10 uA into the nmos cascode bias
-xmncascdiode ncasc_bias ncasc_bias ncasc_mid vss sg13_hv_nmos w=15u l=1u ng=1 ; nmos cascode density
+xmncascdiode ncasc_bias ncasc_bias ncasc_mid vss sg13_hv_nmos w=15u l=1u ng=1 ; nmos cascode density, a 15 um finger against their 25 um
 xmncascdrop ncasc_mid ncasc_bias vss vss sg13_hv_nmos w=2u l=3.5u ng=1 ; triode, puts the sinks about 0.4 V above vss
 xmpcascref pcasc_bias tail_feed vss vss sg13_hv_nmos w=4u l=1u ng=1 ; 10 uA out of the pmos cascode bias
-xmpcascdiode pcasc_bias pcasc_bias pcasc_mid avdd sg13_hv_pmos w=10u l=1u ng=1 ; near the pmos cascode density
+xmpcascdiode pcasc_bias pcasc_bias pcasc_mid avdd sg13_hv_pmos w=10u l=1u ng=1 ; near the pmos cascode density, a 10 um finger against their 12.5 um
 xmpcascdrop pcasc_mid pcasc_bias avdd avdd sg13_hv_pmos w=2u l=2.5u ng=1 ; triode, leaves the top sources about 0.5 V
 
 * input pair and tail
-xmtail tail tail_feed vss vss sg13_hv_nmos w=140u l=1u ng=35 ; 350 uA, wide for a low vdsat under the pair
-xminp drain_left vref tail vss sg13_hv_nmos w=300u l=2u ng=30 ; long and wide for 1/f, near weak inversion
-xminn drain_right we tail vss sg13_hv_nmos w=300u l=2u ng=30 ; matched to xminp
-xmcascinp fold_left ib drain_left vss sg13_hv_nmos w=60u l=0.6u ng=12 ; keeps the pair's drain resistance off the fold
-xmcascinn fold_right ib drain_right vss sg13_hv_nmos w=60u l=0.6u ng=12 ; matched to xmcascinp
+xmtail tail tail_feed vss vss sg13_hv_nmos w=140u l=1u ng=8 ; 320 uA, wide for a low vdsat under the pair
+xminp drain_left vref tail vss sg13_hv_nmos w=300u l=2u ng=6 ; long and wide for 1/f, near weak inversion
+xminn drain_right we tail vss sg13_hv_nmos w=300u l=2u ng=6 ; matched to xminp
+xmcascinp fold_left ib drain_left vss sg13_hv_nmos w=60u l=0.6u ng=2 ; keeps the pair's drain resistance off the fold
+xmcascinn fold_right ib drain_right vss sg13_hv_nmos w=60u l=0.6u ng=2 ; matched to xmcascinp
 
 * folded cascode
-xmtopleft fold_left ib avdd avdd sg13_hv_pmos w=200u l=2u ng=40 ; 200 uA at 1 uA/um for output resistance and noise
-xmtopright fold_right ib avdd avdd sg13_hv_pmos w=200u l=2u ng=40 ; matched to xmtopleft
-xmpcascleft mirror pcasc_bias fold_left avdd sg13_hv_pmos w=25u l=1u ng=5 ; 35 uA, short to keep the fold pole high
-xmpcascright int_out pcasc_bias fold_right avdd sg13_hv_pmos w=25u l=1u ng=5 ; matched to xmpcascleft
-xmncascleft mirror ncasc_bias sink_left vss sg13_hv_nmos w=50u l=1u ng=10 ; low vdsat for the bottom of the swing
-xmncascright int_out boost_out sink_right vss sg13_hv_nmos w=50u l=1u ng=10 ; matched to xmncascleft
-xmsinkleft sink_left mirror vss vss sg13_hv_nmos w=50u l=3u ng=10 ; long for output resistance
-xmsinkright sink_right mirror vss vss sg13_hv_nmos w=50u l=3u ng=10 ; matched to xmsinkleft
+xmtopleft fold_left ib avdd avdd sg13_hv_pmos w=200u l=2u ng=4 ; 200 uA at 1 uA/um for output resistance and noise
+xmtopright fold_right ib avdd avdd sg13_hv_pmos w=200u l=2u ng=4 ; matched to xmtopleft
+xmpcascleft mirror pcasc_bias fold_left avdd sg13_hv_pmos w=25u l=1u ng=2 ; 38 uA, short to keep the fold pole high
+xmpcascright int_out pcasc_bias fold_right avdd sg13_hv_pmos w=25u l=1u ng=2 ; matched to xmpcascleft
+xmncascleft mirror ncasc_bias sink_left vss sg13_hv_nmos w=50u l=1u ng=2 ; low vdsat for the bottom of the swing
+xmncascright int_out boost_out sink_right vss sg13_hv_nmos w=50u l=1u ng=2 ; matched to xmncascleft
+xmsinkleft sink_left mirror vss vss sg13_hv_nmos w=50u l=3u ng=2 ; long for output resistance
+xmsinkright sink_right mirror vss vss sg13_hv_nmos w=50u l=3u ng=2 ; matched to xmsinkleft
 
 * gain boost on the output cascode
 * Without it A0 falls to about 96 dB at the bottom of the swing, so sink_right is regulated to ncasc_mid.
-xmboosttail boost_tail ib avdd avdd sg13_hv_pmos w=5u l=2u ng=1 ; 5 uA, half the reference
+xmboosttail boost_tail ib avdd avdd sg13_hv_pmos w=5u l=2u ng=1 ; 5 uA, half the reference, a 5 um finger against its 10 um
 xmboostref boost_diode ncasc_mid boost_tail avdd sg13_hv_pmos w=2u l=2u ng=1 ; narrow, its large vsg lets boost_out reach the cascode gate
 xmboostsense boost_out sink_right boost_tail avdd sg13_hv_pmos w=2u l=2u ng=1 ; matched to xmboostref
 xmboostdiode boost_diode boost_diode vss vss sg13_hv_nmos w=2u l=4u ng=1 ; long mirror load for gain

@@ -84,11 +84,13 @@ which it took for phases out of order. The measurement now skips such a
 frame, and read on that run's record it gives 25 %FS, because each reset
 disturbance relaxes with Rs Cdl = 10 us.
 
-The drawn integrator core measures 339.6 um by 248.7 um (84,459 um²,
-`indigo_integrator_core.area_um2` in the core configuration). Its
-configuration, `signoff/indigo_integrator_core.toml`, ended in
-`SIGNOFF PASS` in the same CI run: DRC clean, LVS matched, extracted, and the
-planted Cint fault caught by LVS.
+The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
+`indigo_integrator_core.area_um2` from `signoff run
+signoff/indigo_integrator_core.toml` on the layout with wide fingers). That
+run ended in `SIGNOFF PASS`: DRC clean, LVS matched, extracted, the core's
+phase margin at least 73.5 deg at ff, and the planted Cint fault caught by
+LVS. Its extracted netlist holds 105 MOS instances, 75 of them compared by
+LVS, against 325 before the fingers were widened.
 
 The DVDD current with PD asserted, reported without a limit, is 182 to
 385 nA. The clock keeps running in the bench, so this includes the switching
@@ -169,6 +171,12 @@ single-corner runs. The whole-channel runs take most of it: the twelve
 ripple runs about 20 minutes each, channel_typ about 40, wakeup_ramp about
 32 and the step runs about 25, one ngspice thread each. The integrator core's
 configuration, which `make check` runs first, took about 6 minutes.
+
+The core was then redrawn with wide fingers, which cut its extracted MOS
+instances from 325 to 105. After that, `signoff sim signoff/indigo_redox.toml
+linearity --corner tt` on the extracted core took 11 minutes 24 seconds for
+337.5 us, 2.0 s per simulated microsecond against about 4.4 s before. The
+whole CI run has not been timed again since.
 
 ## Documents
 
