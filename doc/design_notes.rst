@@ -606,3 +606,25 @@ Indexing a one-point AC result voided the run.
    Reading a single-point vector with ``[0]`` is an ngspice error, and signoff
    voids a run with any error. The loop benches read the value without an
    index.
+
+The ripple bench paid for its gated-off squares.
+   A pulse source sets solver breakpoints at its edges even while the gate
+   multiplies it by zero, so the four squares of a ripple run cost four
+   sources' worth of small steps over the whole record. A 30 us run of the
+   ripple deck at tt took 68 s with the four squares and 51 s with one. Each
+   square now starts a whole number of periods before its segment, so its
+   phase against the clock is unchanged, and stops after the segment with
+   the pulse count of ngspice's PULSE source. ``signoff sim
+   signoff/indigo_redox.toml ripple --corner tt --at ripple_phase=0`` then
+   took 649 s and read 1.194 nA, against 1.198 nA in the clean-clone CI run
+   before the change (extracted core of the earlier layout for both).
+
+The long project records started last.
+   signoff starts the runs in the order of the rows, the locked rows first,
+   and the whole-channel wake-up in the 1 ms AVDD ramp, the longest record
+   of all, followed every short bench. The project's rows for the ramp, the
+   step, the electrode range and the memory now come first among its own
+   rows, and ``make check`` runs the core's configuration beside the
+   channel's instead of before it. The step bench's plateaus were cut from
+   80 us to 72 us, which still leaves two whole conversions after the
+   50 us at which it judges.
