@@ -39,6 +39,11 @@ xcore avdd 0 vref we int_out int_out x cds_out rst rstb park parkb az azb ib_int
 * cds stage, in auto-zero
 xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
 
+* The extracted core's operating point failed at ss, so WE and the integrator output
+* start at VREF and every node has a 1 Tohm shunt, 1 pA a volt.
+.nodeset v(we)=1.25 v(int_out)=1.25
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(we) v(re) v(vsrc_source) v(vref_source)

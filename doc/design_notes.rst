@@ -628,3 +628,21 @@ The long project records started last.
    channel's instead of before it. The step bench's plateaus were cut from
    80 us to 72 us, which still leaves two whole conversions after the
    50 us at which it judges.
+
+The ramp wake-up gave no figure.
+   In the clean-clone CI run of commit f211a0a, the integrator went over
+   range at 746 us with AVDD at 2.45 V, during the warm-up in the 1 ms AVDD
+   ramp. The sequencer ended that window and the next one early, and the
+   measurement stopped with "phases out of order". A window whose S2 comes
+   more than 5% early now holds no conversion, as a frame held through
+   over-range holds none, and a pytest case checks it. Read again, the same
+   record gives its first VALID with AVDD at 2.60 V, 25.4 %FS from the
+   settled output at tt.
+
+The cell potential bench lost its operating point at ss.
+   With the core redrawn in wide fingers, gmin and source stepping both
+   failed at ss in the same CI run. The deck now starts WE and the
+   integrator output at VREF and gives every node a 1 Tohm shunt, as the
+   loop and ripple decks already do. ``signoff sim signoff/indigo_redox.toml
+   potentiostat_dc --corner ss`` then read 0.68 mV, and 2.97 mV worst over
+   its 30 mismatch samples at ss.

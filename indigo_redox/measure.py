@@ -90,6 +90,9 @@ def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_d
         # an over-range holds SH through the frame, so that window has no S2 and no conversion
         if s2 - s1 > 2 * window:
             continue
+        # an over-range inside the window ends it early, and that frame holds no conversion
+        if s2 - s1 < 0.95 * window:
+            continue
         if abs((s2 - s1) - window) > 0.05 * window:
             raise MeasurementError(f"window from {s1:.4e} s to {s2:.4e} s is not {window:.3e} s long; phases out of order")
         sample_time = s2 + hold_delay

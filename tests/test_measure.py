@@ -174,3 +174,15 @@ def test_a_frame_held_through_over_range_gives_no_conversion(tmp_path):
         vectors["i(v.xreplica.vreplica)"],
     )
     assert len(conversions) == len(full) - 1
+
+
+def test_a_window_ended_early_by_over_range_gives_no_conversion(tmp_path):
+    vectors = record(ramp)
+    time = vectors["time"]
+    cut = (time >= START + 5 * FRAME + 29 * PERIOD) & (time < START + 6 * FRAME)
+    sh = np.where(cut, 0.0, vectors["v(xdut.xreadout.sh)"])
+    arguments = (vectors["v(vout)"], vectors["i(v.xreplica.vreplica)"])
+    conversions = measure.extract(time, vectors["v(xdut.xreadout.az)"], sh, *arguments)
+    full = measure.extract(time, vectors["v(xdut.xreadout.az)"], vectors["v(xdut.xreadout.sh)"], *arguments)
+    assert len(conversions) == len(full) - 1
+    assert all(abs((c.s2 - c.s1) - measure.WINDOW) < 0.05 * measure.WINDOW for c in conversions)

@@ -33,56 +33,54 @@ The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 0 C with wcs passives, ff 3.6 V 85 C with bcs passives). Every analog block
 is transistors. The integrator core is its extracted layout, which Magic
 extracts from `build/gds/indigo_integrator_core.gds`, and every other block
-is its schematic. Most figures come from the clean-clone CI run of
-2026-12-23 (`.ci/run`, which runs `make check`). In that run three benches
-could not run with the extracted core (see the design notes, Integrator
-core layout), which signoff counts as failures, so the run is not green. They were fixed after it,
-and their figures, marked "after the run" below, come from `signoff sim` of
-each bench at every corner on the fixed decks. No figure comes from the
-behavioural model except the noise estimate, which the `model` bench
-computes from .noise runs.
+is its schematic. The figures come from the clean-clone CI run of commit
+f211a0a on 2026-12-23 (`.ci/run`, which runs `make check`), in which the
+core's configuration ended in `SIGNOFF PASS` and the channel's in
+`SIGNOFF FAIL`. Two benches gave no value in that run. The operating point
+of `potentiostat_dc` failed at ss, and the `wakeup_ramp` measurement stopped
+at a window that an over-range had ended early. Both were fixed after the
+run, and their figures, marked "after the run", come from `signoff sim` of
+the fixed deck at ss and from the fixed measurement read on that run's
+record. No figure comes from the behavioural model except the noise
+estimate, which the `model` bench computes from .noise runs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.038 %FS | tt | CI run |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.020 %FS | ss | CI run |
-| linearity, readout wrapper | 0.5 %FS | 0.0091 %FS | ss | CI run |
+| channel_typ, triangle record | 0.5 %FS | 0.035 %FS | tt | CI run |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | CI run |
+| linearity, readout wrapper | 0.5 %FS | 0.0086 %FS | ss | CI run |
 | supply rejection at 100 nA, 16 phases | 2.5 nA | 1.24 nA | ff, ripple phase 0 | CI run |
-| memory of the previous conversion | 0.25 % | 2.33 % (missed) | ff | CI run |
-| step of E, cell potential after 50 us | 15 mV | 0.78 mV | ss | CI run |
-| step of E, held output after 50 us | 1 %FS | 0.52 %FS | ff | CI run |
-| cell potential error | 15 mV | 0.39 mV | ff | CI run |
-| cell potential error, 30 mismatch samples | 15 mV | 2.81 mV | tt | CI run |
-| potentiostat loop phase margin | 50 deg | 74.8 deg | ff, Cdl 1 nF, in reset | after the run |
-| wake-up, PD release to VALID | 50 us | 41.2 us | every corner | CI run |
-| wake-up, first held output | 1 %FS | 0.63 %FS | ss | CI run |
-| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 49.8 %FS (missed) | tt | `signoff sim` before the run, which had not reached it when this was written |
-| AVDD current with PD asserted | 200 nA | 90.8 nA | ff | CI run |
-| active AVDD current | 1.4 mA | 1.31 mA | ff | CI run |
-| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.8 pA | ff | after the run |
+| memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | CI run |
+| step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | CI run |
+| step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | CI run |
+| cell potential error | 15 mV | 0.68 mV | ss | after the run |
+| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | CI run |
+| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | CI run |
+| wake-up, PD release to VALID | 50 us | 41.2 us | ss | CI run |
+| wake-up, first held output | 1 %FS | 0.64 %FS | ss | CI run |
+| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | after the run |
+| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | CI run |
+| active AVDD current | 1.4 mA | 1.31 mA | tt | CI run |
+| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.6 pA | ff | CI run |
 | RE buffer phase margin | 50 deg | 70.9 deg | ff | CI run |
-| integrator phase margin, CE from the potentiostat | 50 deg | 69.2 deg | ff, Cdl 100 pF, in reset | CI run |
-| integrator core phase margin, core configuration | 50 deg | 69.2 deg | ff, Cdl 100 pF, in reset | CI run |
-| CDS stage phase margin | 50 deg | 70.5 deg | ff, auto-zero | CI run |
+| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | CI run |
+| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | CI run |
 | bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | CI run |
 | BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | CI run |
-| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.73 V | ff, ss | CI run |
+| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | CI run |
 | level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | CI run |
 | level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | CI run |
 | sequencer testbench failures | 0 | 0 | RTL | CI run |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | CI run |
-| ripple at CE and RE | 42 uV | 13.9 uV | ff | after the run |
-| ripple at WE | 31 uV | 21.2 uV | ss | after the run |
+| ripple at CE and RE | 42 uV | 13.3 uV | ff | CI run |
+| ripple at WE | 31 uV | 26.1 uV | ss | CI run |
 | S&H gain | 0.97 min | 0.9986 | ss | CI run |
 | S&H gain flatness | 0.1 % | 0.047 % | ss | CI run |
 
-The stretch rows read as follows. The noise estimate misses 60 pA at every
-corner (108.3 to 129.8 pA, after the run). The channel error at Cdl 100 pF
-reads 0.18 %FS (tt, CI run) against 0.5 %FS. At 10 nF the CI run's
-measurement stopped at a frame that an over-range had held through wake-up,
-which it took for phases out of order. The measurement now skips such a
-frame, and read on that run's record it gives 25 %FS, because each reset
-disturbance relaxes with Rs Cdl = 10 us.
+The stretch rows read as follows in the same run. The noise estimate misses
+60 pA at every corner (107.5 to 129.6 pA). The channel error at Cdl 100 pF
+reads 0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS,
+because each reset disturbance relaxes with Rs Cdl = 10 us.
 
 The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
 `indigo_integrator_core.area_um2` from `signoff run
@@ -93,8 +91,9 @@ LVS. Its extracted netlist holds 105 MOS instances, 75 of them compared by
 LVS, against 325 before the fingers were widened.
 
 The DVDD current with PD asserted, reported without a limit, is 182 to
-385 nA. The clock keeps running in the bench, so this includes the switching
-of the clock buffer. The conversion gain is -0.757 mV/nA at tt, -0.688 at ss
+385 nA (CI run of f211a0a). The clock keeps running in the bench, so this includes the switching
+of the clock buffer. In the earlier clean-clone run of commit a803975, with
+the core in narrow fingers, the conversion gain was -0.757 mV/nA at tt, -0.688 at ss
 and -0.838 at ff, because Cint follows the capacitor corner. Each window that
 holds a corner of the command, and the next window after it, are settling
 conversions. They are printed apart and not held to the row. In the
@@ -163,20 +162,22 @@ that the other tools are present.
 
 ## Run time
 
-The clean-clone CI run of 2026-12-23 started at 05:56 UTC on 8 cores and
-had not finished at 08:13 UTC, over 2 hours and 15 minutes later, with
-wakeup_ramp still running. That is beyond the 120 minutes that CI allows
-and the 30 minutes that it aims at, so the CI time is not met. Its first twenty minutes shared the machine with two
-single-corner runs. The whole-channel runs take most of it: the twelve
-ripple runs about 20 minutes each, channel_typ about 40, wakeup_ramp about
-32 and the step runs about 25, one ngspice thread each. The integrator core's
-configuration, which `make check` runs first, took about 6 minutes.
+`make check` took 4,047 s (67 minutes) in the clean-clone CI run of commit
+f211a0a on 8 cores, which is within the 120 minutes that CI allows and over
+the 30 minutes that it aims at. The two configurations run side by side.
+The core's took 4 minutes. In the channel's, every row but the ramp
+wake-up was done after 47 minutes, and the 1.17 ms wake-up record in the
+1 ms AVDD ramp, which signoff starts after the locked rows, took 44 minutes
+alone. The runs of that configuration add up to 6.3 hours of one core.
+channel_typ took 22 minutes, each channel, linearity and step run 13 to 15
+minutes and each ripple run 7 to 9 minutes, one ngspice thread each.
 
-The core was then redrawn with wide fingers, which cut its extracted MOS
-instances from 325 to 105. After that, `signoff sim signoff/indigo_redox.toml
-linearity --corner tt` on the extracted core took 11 minutes 24 seconds for
-337.5 us, 2.0 s per simulated microsecond against about 4.4 s before. The
-whole CI run has not been timed again since.
+The earlier clean-clone run, with the core drawn in narrow fingers, had not
+finished after 2 hours and 15 minutes. Magic writes one transistor for each
+drawn finger, and the core's 325 extracted transistors doubled the time of
+every whole-channel run. The core is now drawn in wide fingers (105
+extracted transistors), and each ripple square runs only through its own
+segment (design notes, Benches).
 
 ## Documents
 
