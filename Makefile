@@ -2,6 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/indigo_redox.toml
 CORE_CONFIG := signoff/indigo_integrator_core.toml
+RECORDS_CONFIG := signoff/indigo_redox_records.toml
 SEQUENCER := build/rtl/indigo_seq.vvp
 CORE_GDS := build/gds/indigo_integrator_core.gds
 
@@ -40,7 +41,7 @@ typ: build
 	signoff sim $(CONFIG) channel_typ --corner tt
 
 corners: build
-	signoff run $(CONFIG) --only spec
+	signoff run $(CONFIG) --only spec; a=$$?; signoff run $(RECORDS_CONFIG) --only spec; b=$$?; test $$a -eq 0 && test $$b -eq 0
 
 mismatch: build
 	signoff sim $(CONFIG) potentiostat_dc --corner tt --samples 30
@@ -58,14 +59,17 @@ test: build/python.stamp
 pending:
 	@cat signoff/pending
 
-# both configurations at once, the core's log printed after the channel's
+# the three configurations at once, the logs of the core and of the long records
+# printed after the channel's
 check: build test
 	signoff run $(CORE_CONFIG) > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(RECORDS_CONFIG) > build/records-signoff.log 2>&1 & records=$$!; \
 	signoff run $(CONFIG); channel=$$?; \
 	wait $$core; core=$$?; \
-	cat build/core-signoff.log; \
+	wait $$records; records=$$?; \
+	cat build/core-signoff.log build/records-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$channel -eq 0 && test $$core -eq 0
+	test $$channel -eq 0 && test $$core -eq 0 && test $$records -eq 0
 
 clean:
 	rm -rf build

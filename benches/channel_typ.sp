@@ -40,13 +40,15 @@ xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
 xreplica_pins vsrc vref randles_replica
 
-.options method=gear reltol=1e-3
+* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* steps may reach 100 ns between edges, each edge being a breakpoint
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 472.5u
+tran 20n 472.5u 0 100n
 write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

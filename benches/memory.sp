@@ -58,13 +58,15 @@ xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
 xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
 xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
-.options method=gear reltol=1e-3
+* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* steps may reach 100 ns between edges, each edge being a breakpoint
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(v.xreplica.vreplica)
-tran 20n 190u
+tran 20n 190u 0 100n
 write memory.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(v.xreplica.vreplica)
 .endc
 .end

@@ -28,13 +28,15 @@ xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
 xcell ce re we randles_cell cdl=1n
 cvout vout 0 5p
 
-.options method=gear reltol=1e-3
+* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* steps may reach 100 ns between edges, each edge being a breakpoint
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 save i(vavdd) i(vdvdd)
 * nodes left floating by the bias still charge after 100 us, so this reads high by their charging current
-tran 20n 120u
+tran 20n 120u 0 100n
 meas tran iavdd avg i(vavdd) from=100u to=120u
 meas tran idvdd avg i(vdvdd) from=100u to=120u
 let iavdd_na = -iavdd*1e9

@@ -53,13 +53,15 @@ xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
 xreplica_pins vsrc vref randles_replica
 
-.options method=gear reltol=1e-3
+* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* steps may reach 100 ns between edges, each edge being a breakpoint
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 180u
+tran 20n 180u 0 100n
 write ripple.raw v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

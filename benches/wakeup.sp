@@ -43,13 +43,15 @@ cvout vout 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 
-.options method=gear reltol=1e-3
+* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* steps may reach 100 ns between edges, each edge being a breakpoint
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(pd) v(valid) v(vout) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
-tran 20n 170u
+tran 20n 170u 0 100n
 write wakeup.raw v(pd) v(valid) v(vout) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
 .endc
 .end

@@ -629,6 +629,43 @@ The long project records started last.
    80 us to 72 us, which still leaves two whole conversions after the
    50 us at which it judges.
 
+CI still took 67 to 76 minutes against the 30 that it aims at.
+   signoff queues the locked rows of a configuration before the project's
+   own, so reordering the project's rows did not help: the 1.17 ms ramp
+   wake-up still started about 30 minutes into the run. A profile of the
+   decks that signoff writes, run in plain ngspice at tt, showed where the
+   time goes. The readout deck takes 337 accepted time points for each
+   simulated microsecond, about 26 for each edge of the clock and of the
+   supply ripple, because ngspice cuts the step at each corner of a PULSE
+   source and may only double it from there. Device evaluation of about 320
+   PSP instances takes most of each of the 3.5 to 4.4 Newton iterations of a
+   point. Three changes:
+
+   1. KLU in every whole-channel deck. 70 us of the channel deck took 279 s
+      with the default solver and 245 s with KLU (four runs side by side), and
+      40 us of the memory deck 132 s and 102 s (six runs side by side).
+      ``signoff sim signoff/indigo_redox.toml memory --corner tt`` read
+      2.2016% both ways. The .noise decks keep the default solver.
+   2. Steps of up to 100 ns between edges. The first 100 us of the ramp
+      wake-up, with AVDD below 0.33 V, took 201 s with the 20 ns cap and 171 s
+      without it. Where the circuit is active the cap costs nothing (245.3
+      against 245.9 s on the channel deck).
+   3. The ramp wake-up, the step, the memory and the electrode range moved
+      to a configuration of their own, ``signoff/indigo_redox_records.toml``,
+      which ``make check`` runs beside the channel's, so the ramp starts at
+      once. It copies the three corners of the specification, and a pytest
+      case holds the copy equal to the locked file.
+
+   A larger truncation tolerance (trtol 14) or charge tolerance (chgtol
+   1e-13) stopped the memory deck with "timestep too small", so both stay at
+   their defaults. With the three changes every bench read at tt as before
+   (``signoff sim`` of all nine whole-channel benches at tt, seven runs side
+   by side): channel_typ 0.039 %FS against 0.035 in the clean-clone CI run
+   of f211a0a, channel 0.016 %FS, ripple 1.22 nA at phase 0, step 0.42 mV and
+   0.14 %FS, memory 2.20%. The runs add up to about 6.4 hours of one core, and
+   the ramp wake-up alone took 38 minutes, so the whole run cannot reach 30
+   minutes on 8 cores without shorter records.
+
 The ramp wake-up gave no figure.
    In the clean-clone CI run of commit f211a0a, the integrator went over
    range at 746 us with AVDD at 2.45 V, during the warm-up in the 1 ms AVDD

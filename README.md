@@ -132,13 +132,13 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it runs |
 |---|---|
 | `make typ` | the whole channel at typical: the triangle record on transistors with the sequencer acting |
-| `make check` | what CI runs: the sequencer and layout builds, the pytest suite, `signoff run signoff/indigo_integrator_core.toml` and `signoff run signoff/indigo_redox.toml` |
+| `make check` | what CI runs: the sequencer and layout builds, the pytest suite, and `signoff run` on the three configurations side by side: `signoff/indigo_redox.toml` (the channel's locked rows and the block rows), `signoff/indigo_redox_records.toml` (the long whole-channel records: the ramp wake-up, the step, the memory and the electrode range) and `signoff/indigo_integrator_core.toml` (the drawn core) |
 
 `make build` compiles the sequencer RTL for ngspice's d_cosim and draws the
 integrator core. `make layout` draws the core alone, `make drc` and
 `make lvs` check it, `make pex-sim` runs the linearity bench on its extracted
 netlist at tt, and `make plot` redraws its image. `make corners`
-runs every row at its corners, `make mismatch` the 30-sample run of the cell
+runs every row of both channel configurations at its corners, `make mismatch` the 30-sample run of the cell
 potential, `make logic-bench` the sequencer testbench and reset test, and
 `make pending` prints what is not met or not built. `make model` runs the
 noise estimate at tt, and it fails while the model's agreement row has no
