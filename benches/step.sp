@@ -40,15 +40,16 @@ xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
 xreplica vsrc_source vref_source randles_replica
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
-* steps may reach 100 ns between edges, each edge being a breakpoint
+* KLU solves the same matrices about a fifth faster (figures equal to five digits); the
+* 100 ns step cap of the other records is left out here, because with both the solver
+* stopped on a too-small step as PD asserted at ff
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(pd) v(valid) v(vout) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
-tran 20n 317u 0 100n
+tran 20n 317u
 write step.raw v(pd) v(valid) v(vout) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
 .endc
 .end

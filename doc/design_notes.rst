@@ -666,6 +666,15 @@ CI still took 67 to 76 minutes against the 30 that it aims at.
    the ramp wake-up alone took 38 minutes, so the whole run cannot reach 30
    minutes on 8 cores without shorter records.
 
+The step bench stopped on a too-small step at ff.
+   In the clean-clone CI run of commit f785ba2, the first with KLU and the
+   100 ns cap, ngspice stopped the step deck at ff 0.5 us after PD asserted,
+   with "timestep too small". With either change alone the deck ran through
+   (``signoff sim signoff/indigo_redox_records.toml step --corner ff``):
+   0.4626 mV and 0.3704 %FS with KLU alone, 0.4627 mV and 0.3701 %FS with the
+   cap alone. The step deck keeps KLU and drops the cap, which shortened
+   nothing where the circuit is active.
+
 The ramp wake-up gave no figure.
    In the clean-clone CI run of commit f211a0a, the integrator went over
    range at 746 us with AVDD at 2.45 V, during the warm-up in the 1 ms AVDD
