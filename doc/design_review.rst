@@ -115,8 +115,9 @@ Findings of the first review
    * - R13
      - The CI run time was an estimate.
      - moderate
-     - ``channel_typ`` is the longest run, and benches save only what they
-       measure.
+     - The long whole-channel records run in a configuration of their own,
+       beside the channel's, so the longest starts at once; benches save
+       only what they measure.
      - The CI time is recorded in the README.
 
 Cases of the second reading
