@@ -664,7 +664,11 @@ CI still took 67 to 76 minutes against the 30 that it aims at.
    of f211a0a, channel 0.016 %FS, ripple 1.22 nA at phase 0, step 0.42 mV and
    0.14 %FS, memory 2.20%. The runs add up to about 6.4 hours of one core, and
    the ramp wake-up alone took 38 minutes, so the whole run cannot reach 30
-   minutes on 8 cores without shorter records.
+   minutes on 8 cores without shorter records. In the clean-clone CI run of
+   commit aff21e5, with all three changes, ``make check`` took 3,344 s (56
+   minutes). The ramp wake-up, sharing the 8 cores with up to 15 other runs,
+   took 56 minutes and set the end; the channel's configuration was done
+   after 50.
 
 The step bench stopped on a too-small step at ff.
    In the clean-clone CI run of commit f785ba2, the first with KLU and the

@@ -34,48 +34,48 @@ The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 is transistors. The integrator core is its extracted layout, which Magic
 extracts from `build/gds/indigo_integrator_core.gds`, and every other block
 is its schematic. The figures come from the clean-clone CI run of commit
-f211a0a on 2026-12-23 (`.ci/run`, which runs `make check`), in which the
-core's configuration ended in `SIGNOFF PASS` and the channel's in
-`SIGNOFF FAIL`. Two benches gave no value in that run. The operating point
-of `potentiostat_dc` failed at ss, and the `wakeup_ramp` measurement stopped
-at a window that an over-range had ended early. Both were fixed after the
-run, and their figures, marked "after the run", come from `signoff sim` of
-the fixed deck at ss and from the fixed measurement read on that run's
-record. No figure comes from the behavioural model except the noise
-estimate, which the `model` bench computes from .noise runs.
+aff21e5 on 2026-12-23 (`.ci/run`, which runs `make check`, ended with exit
+0). Of its three configurations, the core's ended in `SIGNOFF PASS`, and the
+channel's and the records' in `SIGNOFF OPEN`, every failure standing in
+`signoff/pending`. No figure comes from the behavioural model except the
+noise estimate, which the `model` bench computes from .noise runs.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Configuration |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.035 %FS | tt | CI run |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | CI run |
-| linearity, readout wrapper | 0.5 %FS | 0.0086 %FS | ss | CI run |
-| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.24 nA | ff, ripple phase 0 | CI run |
-| memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | CI run |
-| step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | CI run |
-| step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | CI run |
-| cell potential error | 15 mV | 0.68 mV | ss | after the run |
-| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | CI run |
-| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | CI run |
-| wake-up, PD release to VALID | 50 us | 41.2 us | ss | CI run |
-| wake-up, first held output | 1 %FS | 0.64 %FS | ss | CI run |
-| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | after the run |
-| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | CI run |
-| active AVDD current | 1.4 mA | 1.31 mA | tt | CI run |
-| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.6 pA | ff | CI run |
-| RE buffer phase margin | 50 deg | 70.9 deg | ff | CI run |
-| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | CI run |
-| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | CI run |
-| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | CI run |
-| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | CI run |
-| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | CI run |
-| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | CI run |
-| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | CI run |
-| sequencer testbench failures | 0 | 0 | RTL | CI run |
-| sequencer reset test, unknown outputs | 0 | 0 | RTL | CI run |
-| ripple at CE and RE | 42 uV | 13.3 uV | ff | CI run |
-| ripple at WE | 31 uV | 26.1 uV | ss | CI run |
-| S&H gain | 0.97 min | 0.9986 | ss | CI run |
-| S&H gain flatness | 0.1 % | 0.047 % | ss | CI run |
+| channel_typ, triangle record | 0.5 %FS | 0.039 %FS | tt | channel |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | channel |
+| linearity, readout wrapper | 0.5 %FS | 0.0079 %FS | ss | channel |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.27 nA | ff, ripple phase 0 | channel |
+| memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | records |
+| step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | records |
+| step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | records |
+| cell potential error | 15 mV | 0.72 mV | ss | channel |
+| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | channel |
+| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | channel |
+| wake-up, PD release to VALID | 50 us | 41.2 us | ss | channel |
+| wake-up, first held output | 1 %FS | 0.63 %FS | ss | channel |
+| wake-up in a 1 ms AVDD ramp, AVDD in range to VALID | 50 us | 0 us | tt | records |
+| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | records |
+| wake-up in a 1 ms AVDD ramp, VALID while BIAS_OK is low | 0 | 0 | tt | records |
+| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | channel |
+| active AVDD current | 1.4 mA | 1.31 mA | tt | channel |
+| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.6 pA | ff | channel |
+| RE buffer phase margin | 50 deg | 70.9 deg | ff | channel |
+| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | channel |
+| integrator phase margin, extracted core | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | core |
+| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | channel |
+| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | channel |
+| BIAS_OK high after PD release or a ramp | 10 us | 1.84 us | ss | channel |
+| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | channel |
+| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | channel |
+| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | channel |
+| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | channel |
+| sequencer testbench failures | 0 | 0 | RTL | channel |
+| sequencer reset test, unknown outputs | 0 | 0 | RTL | channel |
+| ripple at CE and RE | 42 uV | 13.3 uV | ff | channel |
+| ripple at WE | 31 uV | 26.1 uV | ss | channel |
+| S&H gain | 0.97 min | 0.9986 | ss | channel |
+| S&H gain flatness | 0.1 % | 0.047 % | ss | channel |
 
 The stretch rows read as follows in the same run. The noise estimate misses
 60 pA at every corner (107.5 to 129.6 pA). The channel error at Cdl 100 pF
@@ -84,24 +84,24 @@ because each reset disturbance relaxes with Rs Cdl = 10 us.
 
 The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
 `indigo_integrator_core.area_um2` from `signoff run
-signoff/indigo_integrator_core.toml` on the layout with wide fingers). That
-run ended in `SIGNOFF PASS`: DRC clean, LVS matched, extracted, the core's
+signoff/indigo_integrator_core.toml` in the same run). That configuration
+ended in `SIGNOFF PASS`: DRC clean, LVS matched, extracted, the core's
 phase margin at least 73.5 deg at ff, and the planted Cint fault caught by
 LVS. Its extracted netlist holds 105 MOS instances, 75 of them compared by
-LVS, against 325 before the fingers were widened.
+LVS.
 
 The DVDD current with PD asserted, reported without a limit, is 182 to
-385 nA (CI run of f211a0a). The clock keeps running in the bench, so this includes the switching
-of the clock buffer. In the earlier clean-clone run of commit a803975, with
-the core in narrow fingers, the conversion gain was -0.757 mV/nA at tt, -0.688 at ss
-and -0.838 at ff, because Cint follows the capacitor corner. Each window that
-holds a corner of the command, and the next window after it, are settling
-conversions. They are printed apart and not held to the row. In the
-triangle record at tt they read up to 36 %FS, and in the channel record up
-to 46 %FS, because the cell current lags the replica by the potentiostat's
-closed-loop response. The replica on the VSRC and VREF pins, printed beside
-the figure for comparison, reads 0.142 %FS in the triangle record and up to
-0.157 %FS in the channel record.
+385 nA in the same run. The clock keeps running in the bench, so this
+includes the switching of the clock buffer. The conversion gain in the
+channel record was -0.757 mV/nA at tt, -0.688 at ss and -0.838 at ff,
+because Cint follows the capacitor corner. Each window that holds a corner
+of the command, and the next window after it, are settling conversions.
+They are printed apart and not held to the row. In the triangle record at
+tt they read up to 36 %FS, and in the channel record up to 46 %FS, because
+the cell current lags the replica by the potentiostat's closed-loop
+response. The replica on the VSRC and VREF pins, printed beside the figure
+for comparison, reads 0.186 %FS in the triangle record and up to
+0.163 %FS in the channel record.
 
 The model's agreement and the sequencer's timing rows are not measured yet,
 because the model's gain term and the OpenROAD flow are not built.
@@ -162,22 +162,22 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 4,047 s (67 minutes) in the clean-clone CI run of commit
-f211a0a on 8 cores, which is within the 120 minutes that CI allows and over
-the 30 minutes that it aims at. The two configurations run side by side.
-The core's took 4 minutes. In the channel's, every row but the ramp
-wake-up was done after 47 minutes, and the 1.17 ms wake-up record in the
-1 ms AVDD ramp, which signoff starts after the locked rows, took 44 minutes
-alone. The runs of that configuration add up to 6.3 hours of one core.
-channel_typ took 22 minutes, each channel, linearity and step run 13 to 15
-minutes and each ripple run 7 to 9 minutes, one ngspice thread each.
+`make check` took 3,344 s (56 minutes) in the clean-clone CI run of commit
+aff21e5 on 8 cores, and the whole of `.ci/run` 3,352 s. That is within the
+120 minutes that CI allows and over the 30 minutes that it aims at. The
+three configurations run side by side, with up to 16 ngspice runs on the 8
+cores. The core's took 6 minutes, and the channel's 50 minutes, of which
+channel_typ took 41. The records' configuration set the end: its 1.17 ms
+wake-up record in the 1 ms AVDD ramp took 56 minutes beside the other runs,
+against 38 minutes alone. The runs add up to about 6.4 hours of one core
+when each runs alone, so 8 cores cannot finish them in 30 minutes, and a
+2-core machine would need about 3 hours, over the 120 minutes of CI.
 
-The earlier clean-clone run, with the core drawn in narrow fingers, had not
-finished after 2 hours and 15 minutes. Magic writes one transistor for each
-drawn finger, and the core's 325 extracted transistors doubled the time of
-every whole-channel run. The core is now drawn in wide fingers (105
-extracted transistors), and each ripple square runs only through its own
-segment (design notes, Benches).
+KLU solves every whole-channel deck, steps of up to 100 ns are allowed
+between edges, and each ripple square runs only through its own segment
+(design notes, Benches). The core is drawn in wide fingers, because Magic
+writes one transistor for each drawn finger, and 325 extracted transistors
+had doubled the time of every whole-channel run.
 
 ## Documents
 
