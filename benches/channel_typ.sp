@@ -40,7 +40,7 @@ xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
 xreplica_pins vsrc vref randles_replica
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
 .control

@@ -59,7 +59,7 @@ xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
 xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
 xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
 .control

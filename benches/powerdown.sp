@@ -28,7 +28,7 @@ xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
 xcell ce re we randles_cell cdl=1n
 cvout vout 0 5p
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
 .control

@@ -40,9 +40,9 @@ xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
 xreplica vsrc_source vref_source randles_replica
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits); the
-* 100 ns step cap of the other records is left out here, because with both the solver
-* stopped on a too-small step as PD asserted at ff
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design
+* notes); the 100 ns step cap of the other records is left out here, because with both the
+* solver stopped on a too-small step as PD asserted at ff
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ cvout vout 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
 .control

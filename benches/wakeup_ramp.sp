@@ -43,7 +43,7 @@ vrest rest 0 pwl(0 0 {ramp+81u} 0 {ramp+81.01u} 1 {ramp+89u} 1 {ramp+89.01u} 0)
 cvout vout 0 5p
 xreplica vsrc vref randles_replica
 
-* KLU solves the same matrices about a fifth faster (figures equal to five digits);
+* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
 .control

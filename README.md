@@ -87,8 +87,8 @@ The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
 signoff/indigo_integrator_core.toml` in the same run). That configuration
 ended in `SIGNOFF PASS`: DRC clean, LVS matched, extracted, the core's
 phase margin at least 73.5 deg at ff, and the planted Cint fault caught by
-LVS. Its extracted netlist holds 105 MOS instances, 75 of them compared by
-LVS.
+LVS. Its extracted netlist in that run holds 105 MOS instances, one for
+each drawn finger.
 
 The DVDD current with PD asserted, reported without a limit, is 182 to
 385 nA in the same run. The clock keeps running in the bench, so this
@@ -168,16 +168,18 @@ aff21e5 on 8 cores, and the whole of `.ci/run` 3,352 s. That is within the
 three configurations run side by side, with up to 16 ngspice runs on the 8
 cores. The core's took 6 minutes, and the channel's 50 minutes, of which
 channel_typ took 41. The records' configuration set the end: its 1.17 ms
-wake-up record in the 1 ms AVDD ramp took 56 minutes beside the other runs,
-against 38 minutes alone. The runs add up to about 6.4 hours of one core
-when each runs alone, so 8 cores cannot finish them in 30 minutes, and a
-2-core machine would need about 3 hours, over the 120 minutes of CI.
+wake-up record in the 1 ms AVDD ramp took 56 minutes beside the other runs.
+Run at tt with `signoff sim` outside CI, the ramp record took 38 minutes,
+and the design notes (Benches) put all the runs of CI at about 6.4 hours of
+one core. 8 cores cannot finish those in 30 minutes,
+and a 2-core machine would need about 3 hours, over the 120 minutes of CI.
 
 KLU solves every whole-channel deck, steps of up to 100 ns are allowed
 between edges, and each ripple square runs only through its own segment
 (design notes, Benches). The core is drawn in wide fingers, because Magic
 writes one transistor for each drawn finger, and 325 extracted transistors
-had doubled the time of every whole-channel run.
+had doubled the time of every whole-channel run (design notes, Integrator
+core layout).
 
 ## Documents
 
