@@ -2,13 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/indigo_redox.toml
 CORE_CONFIG := signoff/indigo_integrator_core.toml
-RECORDS_CONFIG := signoff/indigo_redox_records.toml
+RECORDS_CONFIG := records/indigo_redox_records.toml
 SEQUENCER := build/rtl/indigo_seq.vvp
 CORE_GDS := build/gds/indigo_integrator_core.gds
+GATES := build/gates/indigo_seq_gates.sp
 
-.PHONY: build typ corners mismatch model noise-check check test pending clean logic-bench layout drc lvs pex-sim plot
+.PHONY: build typ corners mismatch model cv plots records noise-check check test pending clean logic-bench layout drc lvs pex-sim plot
 
-build: $(SEQUENCER) build/python.stamp $(CORE_GDS)
+build: $(SEQUENCER) $(GATES) build/python.stamp $(CORE_GDS)
 
 build/python.stamp: requirements.txt
 	mkdir -p $(dir $@)
@@ -18,6 +19,16 @@ build/python.stamp: requirements.txt
 $(SEQUENCER): rtl/indigo_seq.sv rtl/indigo_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s indigo_seq_cosim -o $@ $^
+
+# the flow's own synthesis step, then its netlist as kit cells for the power-down bench
+build/gates/indigo_seq.v: rtl/indigo_seq.sv flow/config.mk flow/indigo_seq.sdc
+	rm -rf build/gates/synth
+	mkdir -p build/gates
+	$(MAKE) -s -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/gates/synth) synth > build/gates/synth.log 2>&1 || (tail -20 build/gates/synth.log; false)
+	cp build/gates/synth/results/ihp-sg13g2/indigo_seq/base/1_2_yosys.v $@
+
+$(GATES): build/gates/indigo_seq.v indigo_redox/gates.py
+	$(PYTHON) -m indigo_redox.gates $< $@
 
 $(CORE_GDS): layout/indigo_integrator_core.py
 	$(PYTHON_EXE) layout/indigo_integrator_core.py $@
@@ -41,13 +52,28 @@ typ: build
 	signoff sim $(CONFIG) channel_typ --corner tt
 
 corners: build
-	signoff run $(CONFIG) --only spec; a=$$?; signoff run $(RECORDS_CONFIG) --only spec; b=$$?; test $$a -eq 0 && test $$b -eq 0
+	signoff run $(CONFIG) --only spec
 
 mismatch: build
 	signoff sim $(CONFIG) potentiostat_dc --corner tt --samples 30
 
-model: build/python.stamp
-	signoff sim $(CONFIG) model --corner tt
+# block fits and the transistor conversion at each corner, then the committed parameter file
+model: build
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/model
+	$(PYTHON) -m indigo_redox.fit --collect build/model/spec/model/tt build/model/spec/model/ss build/model/spec/model/ff
+
+# datasheet plots from the last make check, and the model's parameter file
+plots: build/python.stamp
+	$(PYTHON) -m indigo_redox.plots build/signoff/indigo_redox doc/plots
+
+cv: build/python.stamp
+	$(PYTHON) -m indigo_redox.cv --corner tt --plot doc/plots/cv_record.png
+
+# the long records outside CI; their table goes to doc/records.md, misses too
+RECORDS_RUN ?= make records
+records: build
+	signoff run $(RECORDS_CONFIG); status=$$?; \
+	$(PYTHON) -m indigo_redox.records build/signoff/indigo_redox_records/spec/table.md "$(RECORDS_RUN)" doc/records.md && exit $$status
 
 # seeded transient against the estimate at tt, outside CI, after make model
 noise-check: build/python.stamp
@@ -59,17 +85,14 @@ test: build/python.stamp
 pending:
 	@cat signoff/pending
 
-# the three configurations at once, the logs of the core and of the long records
-# printed after the channel's
+# both configurations at once, the core's log printed after the channel's
 check: build test
 	signoff run $(CORE_CONFIG) > build/core-signoff.log 2>&1 & core=$$!; \
-	signoff run $(RECORDS_CONFIG) > build/records-signoff.log 2>&1 & records=$$!; \
 	signoff run $(CONFIG); channel=$$?; \
 	wait $$core; core=$$?; \
-	wait $$records; records=$$?; \
-	cat build/core-signoff.log build/records-signoff.log; \
+	cat build/core-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$channel -eq 0 && test $$core -eq 0 && test $$records -eq 0
+	test $$channel -eq 0 && test $$core -eq 0
 
 clean:
 	rm -rf build
@@ -80,6 +103,11 @@ logic-bench: build/tb/indigo_seq_tb.vvp build/tb/indigo_seq_reset_tb.vvp
 	vvp -n build/tb/indigo_seq_reset_tb.vvp | tee build/tb/indigo_seq_reset_tb.log
 	grep -q '^failures = ' build/tb/indigo_seq_tb.log
 	grep -q '^reset_unknowns = ' build/tb/indigo_seq_reset_tb.log
+
+# the bench and reset test, then the sequencer's flow to a routed layout
+.PHONY: logic
+logic: logic-bench
+	signoff sim $(CONFIG) flow --corner tt
 
 build/tb/%.vvp: tb/%.sv rtl/indigo_seq.sv
 	mkdir -p $(dir $@)

@@ -27,8 +27,8 @@ rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
-* triangle, +-40 mV at 2.5 kHz, Cdl current +-400 nA
-vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+100u} 1.29 {record_start+300u} 1.21 {record_start+400u} 1.25)
+* triangle, +-20 mV at 5 kHz, Cdl current +-400 nA
+vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+50u} 1.27 {record_start+150u} 1.23 {record_start+200u} 1.25)
 rvsrc vsrc_source vsrc 1k
 
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
@@ -48,7 +48,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 472.5u 0 100n
+tran 20n 272.5u 0 100n
 write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

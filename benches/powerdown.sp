@@ -1,11 +1,9 @@
 indigo-redox power-down currents with PD asserted
 .include spice/indigo_redox.sp
-.include spice/indigo_control.sp
+.include spice/indigo_control_gates.sp
 .include spice/indigo_potentiostat.sp
 .include spice/indigo_readout.sp
 .include benches/randles.sp
-.include benches/sequencer_bridges.sp
-.model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
 * supplies and references rise from zero, so the operating point is the unpowered one
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
@@ -14,8 +12,11 @@ lsupply avdd_wire avdd 1n
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})
 rdvdd dvdd_source dvdd 1
 
-* clock running, PD held high
-vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n {0.5/3.2e6-1n} {1/3.2e6})
+* PD held high, the clock stopped until 110 us and then running
+* With the sequencer as some 2,000 kit transistors each clock edge costs about
+* seven times what it did under d_cosim, so the clock runs only where its
+* current is read.
+vclock clock_source 0 pulse(0 {dvdd} 110u 1n 1n {0.5/3.2e6-1n} {1/3.2e6})
 rclock clock_source clk 50
 vpd pd_source 0 pwl(0 0 0.5u {dvdd})
 rpd pd_source pd 50
@@ -38,10 +39,13 @@ save i(vavdd) i(vdvdd)
 * nodes left floating by the bias still charge after 100 us, so this reads high by their charging current
 tran 20n 120u 0 100n
 meas tran iavdd avg i(vavdd) from=100u to=120u
-meas tran idvdd avg i(vdvdd) from=100u to=120u
+meas tran idvdd avg i(vdvdd) from=112.5u to=120u
+meas tran idvdd_stopped avg i(vdvdd) from=100u to=110u
 let iavdd_na = -iavdd*1e9
 let idvdd_na = -idvdd*1e9
+let idvdd_clock_stopped_na = -idvdd_stopped*1e9
 echo "iavdd_na = $&iavdd_na"
 echo "idvdd_na = $&idvdd_na"
+echo "idvdd_clock_stopped_na = $&idvdd_clock_stopped_na"
 .endc
 .end

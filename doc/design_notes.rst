@@ -323,6 +323,79 @@ Seeded noise sources stalled the transient.
    The cross-check deck keeps the piecewise-linear sources and ngspice's
    default trapezoidal integration, which runs the whole 1.05 ms.
 
+Behavioural model
+-----------------
+
+The model's gain first read 1.9% above the transistors'.
+   Built from the plan's numbers, 16 cap_cmim units for Cint, a Cin/Cf of
+   1.25 and a follower gain of 0.97, and with Cint taken from one unit at the
+   corner, the model's gain stood about 1% below the readout's on
+   transistors at every corner. With the follower's own gain from
+   ``benches/sample_hold_dc.sp`` (0.9988 at tt) in place of 0.97 it stood
+   1.9% above them. Three terms were missing, each now fitted from a block
+   deck of the same corner:
+
+   1. The capacitors of the extracted core, from an ac run with each node
+      driven in turn (``benches/model_capacitors.sp``). Cint reads 8.138 pF
+      against 8.049 pF for 16 units, and Cin/Cf 1.2605 against 1.25.
+   2. The group delay of the CDS stage and the follower at low frequency,
+      57 ns (``benches/model_transfer.sp``). S1 is taken on Cin at once, but
+      S2 reaches VOUT through the CDS loop and the follower, so the window
+      is 57 ns short and the gain 1.15% lower.
+   3. The step of WE as RST opens and closes. WE sits at I Z_reset in reset
+      and at I Z_int while integrating, 576 and 783 ohm at 100 kHz
+      (``benches/model_we.sp``). Cdl takes back the charge of each step with
+      tau = Cdl (Rs + Z_int) = 1.78 us, and the part that falls inside the
+      window lowers the gain by 0.62%.
+
+   The finite gain of both OTAs (``benches/model_gain.sp``) costs 0.05% more.
+   ``python -m indigo_redox.fit`` at tt on the netlists of the clean-clone CI
+   run of aff21e5 then read 0.7595 mV/nA against 0.7612 mV/nA for the
+   transistor conversion, 0.21% apart. The CDS stage and follower as
+   composed in the model agree with their own ac transfer within 0.03%.
+
+The model's memory falls short of the transistors'.
+   The model carries the memory of the previous conversion as the step of
+   WE from I_prev Z_int to the reset error when RST closes, 14 ticks before
+   S1. At tt it predicts 1.27%, where the memory record read 2.20% (clean-clone
+   CI run of aff21e5). The model holds no other path, so its memory figure
+   is a lower bound.
+
+The model's ripple shift falls short of the transistors'.
+   The model puts the peak ripple of RE and WE (``benches/potentiostat_ripple.sp``,
+   11 and 23 uV at tt) through the cell at 3.3 MHz as a sine and keeps the
+   half period that the 16.5-period window leaves. It predicts 0.66 nA at tt
+   against 1.22 nA on transistors at phase 0. The square's harmonics and the
+   ripple that reaches the CDS stage and the follower are not in it.
+
+The memory row is out of reach within the active current.
+   The fitted model at tt (``make model``) traces the memory to the step of
+   WE as RST closes, Cdl Z_int times the share of a step 14 ticks before S1
+   that relaxes inside the window, divided by the window. Three changes were
+   evaluated on it, against 1.27% for the design as it stands:
+
+   1. Three times the integrator's gm, which scales Z_int and Z_reset by a
+      third: 0.16%.
+   2. No load on the integrator output during the ramp, so that Z_int falls
+      to Z_reset: 0.69%.
+   3. RST closing one tick earlier, 15 ticks before S1: 1.06%.
+
+   Only the first comes near 0.25%, and since the model reads low (1.27%
+   against 2.20% on transistors), it would need more than three times the
+   gm. The input pair runs near weak inversion at 320 uA, so three times
+   its gm costs at least 640 uA more, and the active current (1.31 mA)
+   would reach at least 1.95 mA against the 1.4 mA limit. Two integrators that take turns also
+   double the integrator's current. The row stays open with its best
+   figure, 2.20% at tt.
+
+The model-caught fault was chosen from the model's prediction.
+   The summing resistors R1 and R2 of the control amplifier drawn 1445 um
+   long instead of 144.5 um, a slipped decimal point, make them 75 kohm.
+   The model's noise at tt, run on the netlists of the clean-clone CI run of
+   aff21e5 with the two lengths changed, rose from 117.4 to 193 pA, 29% over
+   the 150 pA limit. The fault is ``summing_resistors_long``, aimed at the
+   ``model`` bench's noise row.
+
 Integrator core layout
 ----------------------
 

@@ -1,11 +1,13 @@
-"""Behavioural model of the indigo-redox channel."""
+"""Behavioural model of the indigo-redox channel.
+
+The parameters of each corner are fitted from block simulations by
+``python -m indigo_redox.fit`` and kept in model_parameters.json beside this file.
+"""
 
 import argparse
-import os
-import re
-import subprocess
+import json
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,7 @@ CLOCK = 3.2e6
 CONVERSION_RATE = CLOCK / 32
 WINDOW = 16 / CLOCK
 BAND = (1.0, 100.0)
+FULL_SCALE = 500e-9
 
 UNIT_CAPACITANCE = 0.5e-12
 CINT_UNITS = 16
@@ -29,24 +32,12 @@ FOLLOWER_GAIN = 0.97
 SETTLING_TAU = 1.7e-6
 RST_TO_S1 = 2.5e-6
 
-NOISE_DECK = "benches/model_noise.sp"
-CHECK_DECK = "benches/model_checks.sp"
+RIPPLE_FREQUENCY = 3.3e6
 
-# instance paths of the potentiostat's switches in the integrating state, on or off
-POTENTIOSTAT_SWITCHES = [
-    "xpotentiostat.xcontrol.xs1",
-    "xpotentiostat.xcontrol.xs2",
-    "xpotentiostat.xcontrol.xs3",
-    "xpotentiostat.xcontrol.xscen",
-    "xpotentiostat.xcontrol.xscep",
-]
+# the flow times the sequencer for a 4 MHz clock, 32 ticks a conversion
+FASTEST_CLOCK = 4e6
 
-# the core's switches are found by their gates, because the extracted core renames its devices
-CORE_INSTANCE = "xcore"
-CORE_SWITCH_GATES = ("rst", "rstb", "park", "parkb", "az", "azb")
-
-
-FAILURE = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small")
+PARAMETERS = Path(__file__).with_name("model_parameters.json")
 
 
 class ModelError(RuntimeError):
@@ -132,13 +123,13 @@ class Capacitors:
         return CF_UNITS * self.unit
 
 
-def rst_charge(temperature, capacitors):
+def rst_charge(temperature, capacitors, rst_to_s1=RST_TO_S1, window=WINDOW, tau=SETTLING_TAU):
     """RST's kT/C charge that still relaxes into the window.
 
     The charge frozen on Cint when RST opens is common to S1 and S2. Only the
     part of the disturbance of WE that relaxes between S1 and S2 remains.
     """
-    inside = np.exp(-RST_TO_S1 / SETTLING_TAU) * (1 - np.exp(-WINDOW / SETTLING_TAU))
+    inside = np.exp(-rst_to_s1 / tau) * (1 - np.exp(-window / tau))
     return inside * ktc_charge(temperature, capacitors.integrating)
 
 
@@ -148,226 +139,322 @@ def az_charge(temperature, capacitors):
     return frozen * capacitors.integrating / capacitors.input
 
 
-def sh_charge(temperature, capacitors):
+def sh_charge(temperature, capacitors, follower_gain=FOLLOWER_GAIN):
     """SH's kT/C on the hold capacitor, referred to the integrator charge."""
-    held = np.sqrt(BOLTZMANN * temperature / capacitors.hold) / FOLLOWER_GAIN
+    held = np.sqrt(BOLTZMANN * temperature / capacitors.hold) / follower_gain
     return held * capacitors.integrating * capacitors.feedback / capacitors.input
 
 
-def sampled_current(charge):
+def sampled_current(charge, window=WINDOW, rate=CONVERSION_RATE):
     """rms in-band current of a charge error drawn afresh for every conversion."""
-    return np.sqrt(white_fraction()) * charge / WINDOW
+    return np.sqrt(white_fraction(rate)) * charge / window
 
 
-def split_generators(names):
-    """Indices of the noise generators among the .noise vectors.
 
-    ngspice lists each device's total and then each of its generators under the
-    total's name with a suffix. Totals are left out so nothing counts twice.
+
+@dataclass(frozen=True)
+class Frame:
+    """Conversion timing, every event on a tick of the 32-tick frame."""
+
+    rate: float = CONVERSION_RATE
+
+    @property
+    def tick(self):
+        return 1 / (32 * self.rate)
+
+    @property
+    def window(self):
+        return 16 * self.tick
+
+    @property
+    def rst_open_to_s1(self):
+        return 8 * self.tick
+
+    @property
+    def rst_close_to_s1(self):
+        return 14 * self.tick
+
+    @property
+    def ramp(self):
+        """RST opening to S2, the integrator's whole excursion."""
+        return 24 * self.tick
+
+
+@dataclass(frozen=True)
+class Cell:
+    rs: float = 1e3
+    cdl: float = 1e-9
+    rct: float = 1e6
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temperature: float
+    cint: float
+    cin: float
+    cf: float
+    summing_node: float
+    we_node: float
+    integrator_a0: list
+    cds_a0: list
+    follower_gain: float
+    follower_delay: float
+    downstream_transfer: float
+    we_ohm_integrating: float
+    we_ohm_reset: float
+    offset_before_v: float
+    rst_step_v: float
+    park_step_v: float
+    az_step_v: float
+    sh_step_v: float
+    vout_reset_v: float
+    vout_held_v: float
+    ce_ripple_v: float
+    re_ripple_v: float
+    we_ripple_v: float
+    trip_high_v: float
+    trip_low_v: float
+    noise_frequency: list
+    noise_density: dict
+
+    @property
+    def capacitors(self):
+        return Capacitors(unit=self.cint / CINT_UNITS, hold=HOLD_CAPACITANCE * self.cint / (CINT_UNITS * UNIT_CAPACITANCE))
+
+
+# conversion gain
+
+def ideal_gain(parameters, frame):
+    """(T_meas/Cint)(Cin/Cf)G_sf in V/A."""
+    return frame.window / parameters.cint * parameters.cin / parameters.cf * parameters.follower_gain
+
+
+def integrator_loss(parameters, cell):
+    """(1 + C_WE/Cint)/A0 of the integrator OTA, Cdl being the largest part of C_WE."""
+    inverse_gain = np.mean(1 / np.asarray(parameters.integrator_a0, dtype=float))
+    return (1 + (parameters.we_node + cell.cdl) / parameters.cint) * inverse_gain
+
+
+def cds_loss(parameters):
+    """(1 + (Cin + Cp)/Cf)/A0 of the CDS OTA, the summing node holding Cin, Cf and Cp."""
+    inverse_gain = np.mean(1 / np.asarray(parameters.cds_a0, dtype=float))
+    return parameters.summing_node / parameters.cf * inverse_gain
+
+
+def delay_loss(parameters, frame):
+    """S2 reaches VOUT late by the group delay of the CDS stage and the follower; S1 is taken on Cin at once."""
+    return parameters.follower_delay / frame.window
+
+
+def we_tau(parameters, cell):
+    return cell.cdl * (cell.rs + parameters.we_ohm_integrating)
+
+
+def relaxed_inside(step_to_s1, frame, tau):
+    """Share of a step at WE, step_to_s1 before S1, that relaxes through Cdl between S1 and S2."""
+    return np.exp(-step_to_s1 / tau) - np.exp(-(step_to_s1 + frame.window) / tau)
+
+
+def relaxation_loss(parameters, cell, frame):
+    """WE steps by I(Z_int - Z_reset) as RST opens and back as it closes, and Cdl takes back that charge."""
+    tau = we_tau(parameters, cell)
+    step = cell.cdl * (parameters.we_ohm_integrating - parameters.we_ohm_reset) / frame.window
+    return step * (relaxed_inside(frame.rst_open_to_s1, frame, tau) - relaxed_inside(frame.rst_close_to_s1, frame, tau))
+
+
+def conversion_gain(parameters, cell=Cell(), frame=Frame()):
+    """Held output per ampere of cell current, in V/A."""
+    losses = (1 - delay_loss(parameters, frame)) * (1 - relaxation_loss(parameters, cell, frame))
+    return ideal_gain(parameters, frame) * losses / ((1 + integrator_loss(parameters, cell)) * (1 + cds_loss(parameters)))
+
+
+def memory_share(parameters, cell=Cell(), frame=Frame()):
+    """Part of the previous conversion carried into this one.
+
+    As RST closes, WE steps from the previous ramp's error I_prev Z_int to the
+    reset error, and that step relaxes into the next window.
     """
-    names = list(names)
-    parents = {name[:position] for name in names for position, letter in enumerate(name) if letter == "_"}
-    totals = parents.intersection(names)
-    return [index for index, name in enumerate(names) if name.startswith("onoise_") and name != "onoise_spectrum" and name not in totals]
+    tau = we_tau(parameters, cell)
+    return cell.cdl * parameters.we_ohm_integrating / frame.window * relaxed_inside(frame.rst_close_to_s1, frame, tau)
 
 
-def is_flicker(name):
-    lower = name.lower()
-    return any(word in lower for word in ("flicker", "1overf", "1/f"))
+# offset and injection
+
+def offset_after_cds(parameters):
+    """VOUT at zero current against the follower's copy of the auto-zero level."""
+    return parameters.vout_held_v - parameters.vout_reset_v
 
 
-def side(name):
-    """The group of a generator by its instance path."""
-    path = name[len("onoise_"):]
-    if path.startswith(("n.", "r.")):
-        path = path[2:]
-    if path.startswith("xpotentiostat."):
-        return "re_side"
-    if path.startswith(("xcore.", "xcds.", "xrst_shifter.", "xpark_shifter.", "xaz_shifter.")):
-        return "we_side"
-    return "source"
+def injected_charges(parameters):
+    """Charge that each switch puts on its node as it opens, in coulombs."""
+    hold = parameters.capacitors.hold
+    return {
+        "rst": parameters.rst_step_v * parameters.cint,
+        "park": parameters.park_step_v * parameters.cint,
+        "az": parameters.az_step_v * parameters.cf,
+        "sh": parameters.sh_step_v * hold / parameters.follower_gain,
+    }
 
 
-def read_noise(path):
-    """Frequency and every vector of an ascii .noise rawfile, with whole names and in order."""
+def ktc_currents(parameters, frame=Frame()):
+    """In-band current of each switch's kT/C, drawn afresh every conversion."""
+    capacitors = parameters.capacitors
+    temperature = parameters.temperature
+    tau = we_tau(parameters, Cell())
+    charges = {
+        "rst_ktc": rst_charge(temperature, capacitors, frame.rst_open_to_s1, frame.window, tau),
+        "az_ktc": az_charge(temperature, capacitors),
+        "sh_ktc": sh_charge(temperature, capacitors, parameters.follower_gain),
+    }
+    return {name: sampled_current(charge, frame.window, frame.rate) for name, charge in charges.items()}
+
+
+# ripple
+
+def ripple_current(parameters, cell=Cell(), frequency=RIPPLE_FREQUENCY):
+    """Peak cell current of the ripple on RE and WE, the cell being Rs and Cdl at the ripple frequency."""
+    impedance = abs(cell.rs + 1 / (2j * np.pi * frequency * cell.cdl))
+    return (parameters.re_ripple_v + parameters.we_ripple_v) / impedance
+
+
+def ripple_shift(parameters, phase, cell=Cell(), frame=Frame(), frequency=RIPPLE_FREQUENCY):
+    """Input-referred shift of a sine of the ripple's peak current, phase in periods at S1."""
+    omega = 2 * np.pi * frequency
+    angle = 2 * np.pi * np.asarray(phase, dtype=float)
+    charge = ripple_current(parameters, cell, frequency) / omega * (np.cos(angle) - np.cos(angle + omega * frame.window))
+    return charge / frame.window
+
+
+def worst_ripple_shift(parameters, cell=Cell(), frame=Frame(), frequency=RIPPLE_FREQUENCY):
+    omega = 2 * np.pi * frequency
+    return 2 * ripple_current(parameters, cell, frequency) * abs(np.sin(omega * frame.window / 2)) / (omega * frame.window)
+
+
+# over-range and the frame
+
+def overrange_current(parameters, frame=Frame()):
+    """Cell current at which the integrator crosses the nearer trip by S2."""
+    return min(parameters.trip_high_v, parameters.trip_low_v) * parameters.cint / frame.ramp
+
+
+def slowest_rate(parameters):
+    """Full scale must reach S2 inside the over-range trip, and a longer frame ramps further."""
+    return 24 / 32 * FULL_SCALE / (min(parameters.trip_high_v, parameters.trip_low_v) * parameters.cint)
+
+
+def check_frame(parameters, rate):
+    fastest = FASTEST_CLOCK / 32
+    slowest = slowest_rate(parameters)
+    if not np.isfinite(rate) or rate <= 0:
+        raise ModelError(f"conversion rate {rate:g} Hz is not a rate")
+    if rate > fastest:
+        raise ModelError(f"{rate:g} Hz needs a {32 * rate / 1e6:g} MHz clock; the sequencer is timed up to {FASTEST_CLOCK / 1e6:g} MHz, so at most {fastest / 1e3:g} kHz")
+    if rate < slowest:
+        raise ModelError(f"at {rate:g} Hz full scale ramps the integrator past its over-range trip; the frame holds full scale from {slowest / 1e3:.1f} kHz at {parameters.corner}")
+
+
+# noise
+
+def noise_currents(parameters, frame=Frame()):
+    """In-band current of each group of generators and of each kT/C, an estimate from .noise."""
+    frequency = np.asarray(parameters.noise_frequency, dtype=float)
+    currents = {
+        group: inband_current(folded_power(frequency, np.asarray(density, dtype=float), frame.window, frame.rate), frame.window)
+        for group, density in parameters.noise_density.items()
+    }
+    currents.update(ktc_currents(parameters, frame))
+    return currents
+
+
+def total_noise(currents):
+    return float(np.sqrt(sum(current**2 for current in currents.values())))
+
+
+# parameters
+
+def load_parameters(corner, path=PARAMETERS):
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"{path}: no such rawfile")
-    lines = path.read_text(errors="replace").splitlines()
+        raise ModelError(f"{path}: no fitted parameters; run make model")
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise ModelError(f"{path}: unreadable header ({error})") from None
-    names = []
-    for line in lines[start : start + count]:
-        fields = line.strip("\t ").split("\t")
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise ModelError(f"{path}: bad variable line {line!r}")
-        names.append(fields[1].lower())
-    tokens = " ".join(lines[values:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ModelError(f"{path}: {len(tokens)} values where {points} points of {count} vectors were declared")
-    table = np.array(tokens, dtype=float).reshape(points, count + 1)
-    if not np.all(np.isfinite(table[:, 1:])):
-        raise ModelError(f"{path}: non-finite values")
-    if names[0] != "frequency":
-        raise ModelError(f"{path}: not a .noise plot")
-    return table[:, 1], names[1:], table[:, 2:]
+        fitted = json.loads(path.read_text())["corners"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: unreadable parameter file ({error})") from None
+    if corner not in fitted:
+        raise ModelError(f"unknown corner {corner!r}; the fitted corners are {', '.join(sorted(fitted))}")
+    return parameters_from(fitted[corner], f"{path} corner {corner}")
 
 
-def noise_terms(frequency, names, densities, capacitance):
-    """In-band current of each group of generators, from output densities in V^2/Hz at int_out."""
-    generators = split_generators(names)
-    if not generators:
-        raise ModelError("the .noise plot holds no generators")
-    groups = {"re_side": 0, "we_side": 0, "flicker": 0, "source": 0}
-    sums = {group: np.zeros(len(frequency)) for group in groups}
-    for index in generators:
-        group = "flicker" if is_flicker(names[index]) else side(names[index])
-        sums[group] += densities[:, index]
-    charge = capacitance**2
-    terms = {group: inband_current(folded_power(frequency, charge * total)) for group, total in sums.items()}
-    total = sum(sums.values())
-    spectrum = densities[:, names.index("onoise_spectrum")]
-    mismatch = np.max(np.abs(total - spectrum) / np.maximum(spectrum, 1e-300))
-    if mismatch > 1e-3:
-        raise ModelError(f"the generators add up to the output noise only within {mismatch:.2%}")
-    return terms, charge * total
+def parameters_from(values, source):
+    names = [field.name for field in fields(Parameters)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{source}: no {', '.join(missing)}")
+    return Parameters(**{name: values[name] for name in names})
 
 
-def core_switches(netlist):
-    """Devices of the integrator core whose gate is a switch control and whose channel is not shorted.
-
-    Returns {label: [instance paths]}, the label being the gate net and the device type.
-    """
-    text = Path(netlist).read_text(errors="replace")
-    found = re.search(r"(?ims)^\.subckt\s+indigo_integrator_core\b(.*?)^\.ends", text)
-    if not found:
-        raise ModelError(f"{netlist}: no subcircuit indigo_integrator_core")
-    switches = {}
-    for line in found.group(1).splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
-            continue
-        name, drain, gate, source, _, model = (field.lower() for field in fields[:6])
-        if gate in CORE_SWITCH_GATES and drain != source and model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            label = f"{gate}_{model[-4]}"
-            switches.setdefault(label, []).append(f"{CORE_INSTANCE}.{name}")
-    if not switches:
-        raise ModelError(f"{netlist}: the integrator core has no switch devices")
-    return switches
-
-
-def switch_terms(frequency, names, densities, capacitance, switches):
-    """In-band current of each switch, and the most negative density among its generators.
-
-    switches maps a label to the instance paths of its devices.
-    """
-    generators = split_generators(names)
-    result = {}
-    for label, paths in switches.items():
-        mine = [index for index in generators if any(f".{path}." in "." + names[index][len("onoise_"):] for path in paths)]
-        if not mine:
-            raise ModelError(f"the .noise plot has no generator of the switch {label}")
-        density = densities[:, mine].sum(axis=1)
-        result[label] = (inband_current(folded_power(frequency, capacitance**2 * np.maximum(density, 0))), float(densities[:, mine].min()))
-    return result
+def predict(parameters, current, cell=Cell(), frame=Frame()):
+    """Held output and error terms for a steady cell current, in volts and amperes at the input."""
+    if not np.isfinite(current) or abs(current) > FULL_SCALE:
+        raise ModelError(f"{current:g} A is beyond the full scale of +-{FULL_SCALE * 1e9:g} nA")
+    check_frame(parameters, frame.rate)
+    gain = conversion_gain(parameters, cell, frame)
+    ideal = ideal_gain(parameters, frame)
+    offset = offset_after_cds(parameters)
+    terms = {
+        "delay_error": -delay_loss(parameters, frame) * current,
+        "integrator_gain_error": -integrator_loss(parameters, cell) * current,
+        "cds_gain_error": -cds_loss(parameters) * current,
+        "relaxation_error": -relaxation_loss(parameters, cell, frame) * current,
+        "offset_after_cds": offset / gain,
+        "ripple_worst": worst_ripple_shift(parameters, cell, frame),
+    }
+    return {
+        "held_output": parameters.vout_held_v - gain * current,
+        "gain": gain,
+        "ideal_gain": ideal,
+        "terms": terms,
+        "memory_share": memory_share(parameters, cell, frame),
+        "overrange_current": overrange_current(parameters, frame),
+        "noise": noise_currents(parameters, frame),
+    }
 
 
-def negative_generators(names, densities):
-    generators = split_generators(names)
-    return [names[index] for index in generators if densities[:, index].min() < 0]
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}")
-
-
-def run_deck(deck, folder, header, netlist):
-    """Run a deck of the project through the header and netlist of the corner, in its own folder."""
-    body = Path(deck).read_text().splitlines()
-    text = [body[0], f'.include "{header}"', f'.include "{netlist}"', *body[1:]]
-    target = Path(folder) / Path(deck).name
-    target.write_text("\n".join(text) + "\n")
-    done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, capture_output=True, text=True)
-    log = target.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
-        raise ModelError(f"ngspice failed on {target}; see {log}")
-    return done.stdout
-
-
-def parse_values(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if equals:
-            try:
-                found[name.strip().lower()] = float(value.split()[0])
-            except (IndexError, ValueError):
-                pass
-    return found
-
-
-def noise(folder, header, netlist, temperature):
-    """Print the noise terms and their total, an estimate from .noise and kT/C.
-
-    The .noise of the integrating state is taken as the noise of the charge
-    that the CDS pair reads between S1 and S2, sampled once a conversion.
-    """
-    checks = parse_values(run_deck(CHECK_DECK, folder, header, netlist))
-    for name in ("rppd_ohm", "rppd_noise_v", "cmim_unit_f"):
-        if name not in checks:
-            raise ModelError(f"the check deck printed no {name}")
-    expected = np.sqrt(4 * BOLTZMANN * temperature * checks["rppd_ohm"])
-    report("rppd_noise_ratio", checks["rppd_noise_v"] / expected)
-    capacitors = Capacitors(unit=checks["cmim_unit_f"], hold=checks["cmim_unit_f"] * HOLD_CAPACITANCE / UNIT_CAPACITANCE)
-    report("cint_pf", capacitors.integrating * 1e12)
-
-    run_deck(NOISE_DECK, folder, header, netlist)
-    frequency, names, densities = read_noise(Path(folder) / "model_noise.raw")
-    negative = negative_generators(names, densities)
-    report("negative_generators", len(negative))
-    if negative:
-        raise ModelError(f"negative noise from {', '.join(negative[:5])}")
-
-    switches = {path.split(".")[-1]: [path] for path in POTENTIOSTAT_SWITCHES}
-    switches.update({f"core_{label}": paths for label, paths in core_switches(netlist).items()})
-    for label, (current, lowest) in switch_terms(frequency, names, densities, capacitors.integrating, switches).items():
-        report(f"switch_{label}_pa_rms", current * 1e12)
-
-    terms, charge_density = noise_terms(frequency, names, densities, capacitors.integrating)
-    terms["rst_ktc"] = sampled_current(rst_charge(temperature, capacitors))
-    terms["az_ktc"] = sampled_current(az_charge(temperature, capacitors))
-    terms["sh_ktc"] = sampled_current(sh_charge(temperature, capacitors))
-    for name, current in terms.items():
-        report(f"{name}_pa_rms", current * 1e12)
-
-    one_window = np.sqrt(window_variance(frequency, charge_density))
-    report("window_charge_fc_rms", one_window * 1e15)
-    total = np.sqrt(sum(current**2 for current in terms.values()))
-    report("noise_pa_rms", total * 1e12)
-    print("model: noise_pa_rms is an estimate from .noise and kT/C, not a transient measurement")
-    return total
+def print_prediction(parameters, current, cell, frame):
+    result = predict(parameters, current, cell, frame)
+    print(f"model: {parameters.corner}, {frame.rate / 1e3:g} kHz conversions, {32 * frame.rate / 1e6:g} MHz clock, "
+          f"{frame.window * 1e6:g} us window, Cdl {cell.cdl * 1e9:g} nF")
+    print(f"held_output_v = {result['held_output']:.6f}")
+    print(f"gain_mv_per_na = {-result['gain'] * 1e-6:.6f}")
+    print(f"ideal_gain_mv_per_na = {-result['ideal_gain'] * 1e-6:.6f}")
+    for name, value in result["terms"].items():
+        print(f"{name}_na = {value * 1e9:+.4f}")
+    print(f"memory_pct = {result['memory_share'] * 100:.3f}")
+    print(f"overrange_na = {result['overrange_current'] * 1e9:.1f}")
+    print(f"offset_before_cds_mv = {parameters.offset_before_v * 1e3:.3f}")
+    for name, charge in injected_charges(parameters).items():
+        print(f"{name}_injection_fc = {charge * 1e15:+.3f}")
+    for name, value in result["noise"].items():
+        print(f"{name}_pa_rms = {value * 1e12:.2f}")
+    print(f"noise_pa_rms = {total_noise(result['noise']) * 1e12:.2f}")
+    print("model: VOUT falls as the cell current rises; offset_before_cds is removed by CDS, and the rst and park")
+    print("model: injections fall before S1, so CDS removes them; the noise is an estimate from .noise and kT/C")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m indigo_redox.model")
-    parser.add_argument("--noise", action="store_true", required=True, help="run the .noise decks at the signoff corner")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python -m indigo_redox.model", description="held output, error terms and noise of one conversion")
+    parser.add_argument("--corner", required=True, help="a fitted corner: tt, ss or ff")
+    parser.add_argument("--fs", type=float, default=CONVERSION_RATE, help="conversion rate in Hz, the clock being 32 times it")
+    parser.add_argument("--iin", type=float, required=True, help="cell current in A, within +-500 nA")
+    parser.add_argument("--cdl", type=float, default=Cell().cdl, help="double-layer capacitance in F")
+    parser.add_argument("--parameters", default=PARAMETERS, help="fitted parameter file")
+    arguments = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"]) + ZERO_CELSIUS
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set; run the model through signoff", file=sys.stderr)
-        return 2
-    try:
-        noise(folder, header, netlist, temperature)
+        if not 0 < arguments.cdl < 1:
+            raise ModelError(f"Cdl of {arguments.cdl:g} F is not a capacitance")
+        parameters = load_parameters(arguments.corner, arguments.parameters)
+        print_prediction(parameters, arguments.iin, Cell(cdl=arguments.cdl), Frame(arguments.fs))
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

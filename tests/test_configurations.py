@@ -1,6 +1,6 @@
 """The configuration of the long records runs at the specification's corners.
 
-signoff/indigo_redox_records.toml cannot include the locked limits of the channel,
+records/indigo_redox_records.toml cannot include the locked limits of the channel,
 which would run every locked row a second time, so it carries its own copy of the
 corners. This holds that copy equal to the project's copy of the locked file.
 """
@@ -15,11 +15,11 @@ def corners(path):
 
 
 def test_records_run_at_the_locked_corners():
-    assert corners("signoff/indigo_redox_records.toml") == corners("signoff/indigo_redox.limits.toml")
+    assert corners("records/indigo_redox_records.toml") == corners("signoff/indigo_redox.limits.toml")
 
 
 def test_both_channel_configurations_include_the_shared_part():
     part = "signoff/parts/indigo_redox_channel.toml"
-    for name in ("signoff/indigo_redox.toml", "signoff/indigo_redox_records.toml"):
+    for name in ("signoff/indigo_redox.toml", "records/indigo_redox_records.toml"):
         included = tomllib.loads((ROOT / name).read_text())["include"]
         assert part in ([included] if isinstance(included, str) else included), name

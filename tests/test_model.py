@@ -1,9 +1,10 @@
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from indigo_redox import model
+from indigo_redox import fit, model
 
 CASES = Path(__file__).parent / "cases"
 
@@ -67,21 +68,21 @@ def test_white_sequence_share_of_the_band():
 
 
 def test_noise_plot_generators_add_up_and_split():
-    frequency, names, densities = model.read_noise(CASES / "noise_plot.txt")
-    generators = model.split_generators(names)
+    frequency, names, densities = fit.read_noise(CASES / "noise_plot.txt")
+    generators = fit.split_generators(names)
     assert "onoise_n.xm.nsg13_hv_nmos" not in [names[index] for index in generators]
     assert "onoise_n.xr.nr1_body thermal noise" in [names[index] for index in generators]
     total = densities[:, generators].sum(axis=1)
     assert total == pytest.approx(densities[:, names.index("onoise_spectrum")], rel=1e-6)
-    flicker = [names[index] for index in generators if model.is_flicker(names[index])]
+    flicker = [names[index] for index in generators if fit.is_flicker(names[index])]
     assert len(flicker) == 3
 
 
 def test_generator_groups_follow_the_instance_path():
-    assert model.side("onoise_n.xpotentiostat.xcontrol.xm1.nsg13_hv_pmos_idid") == "re_side"
-    assert model.side("onoise_n.xcore.xminn.nsg13_hv_nmos_idid") == "we_side"
-    assert model.side("onoise_r.xcell.rs_thermal") == "source"
-    assert model.side("onoise_rvref_thermal") == "source"
+    assert fit.side("onoise_n.xpotentiostat.xcontrol.xm1.nsg13_hv_pmos_idid") == "re_side"
+    assert fit.side("onoise_n.xcore.xminn.nsg13_hv_nmos_idid") == "we_side"
+    assert fit.side("onoise_r.xcell.rs_thermal") == "source"
+    assert fit.side("onoise_rvref_thermal") == "source"
 
 
 def test_cut_noise_plot_is_refused(tmp_path):
@@ -89,8 +90,126 @@ def test_cut_noise_plot_is_refused(tmp_path):
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-5]) + "\n")
     with pytest.raises(model.ModelError):
-        model.read_noise(cut)
+        fit.read_noise(cut)
 
 
 def test_ktc_of_one_picofarad_at_room_temperature():
     assert model.ktc_charge(300.0, 1e-12) == pytest.approx(np.sqrt(1.380649e-23 * 300.0 * 1e-12))
+
+
+def round_parameters(**changes):
+    # a corner in round numbers, worked by hand below
+    values = dict(
+        corner="hand",
+        temperature=300.0,
+        cint=8e-12,
+        cin=2.5e-12,
+        cf=2e-12,
+        summing_node=4.5e-12,
+        we_node=1e-12,
+        integrator_a0=[1e5] * 5,
+        cds_a0=[1e4] * 5,
+        follower_gain=1.0,
+        follower_delay=50e-9,
+        downstream_transfer=1.25,
+        we_ohm_integrating=800.0,
+        we_ohm_reset=600.0,
+        offset_before_v=-0.25e-3,
+        rst_step_v=-0.2e-3,
+        park_step_v=0.1e-3,
+        az_step_v=0.5e-3,
+        sh_step_v=-0.5e-3,
+        vout_reset_v=2.0,
+        vout_held_v=2.0,
+        ce_ripple_v=10e-6,
+        re_ripple_v=10e-6,
+        we_ripple_v=20e-6,
+        trip_high_v=0.6,
+        trip_low_v=0.7,
+        noise_frequency=[1.0, 1e9],
+        noise_density={"re_side": [0.0, 0.0]},
+    )
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def test_conversion_gain_against_a_case_worked_by_hand():
+    parameters = round_parameters()
+    # (5 us / 8 pF)(2.5/2)(1) = 0.78125 mV/nA
+    assert model.ideal_gain(parameters, model.Frame()) == pytest.approx(781250.0)
+    # (1 + (1 pF + 1 nF)/8 pF)/1e5 = 1.26125e-3, and (4.5/2)/1e4 = 2.25e-4
+    assert model.integrator_loss(parameters, model.Cell()) == pytest.approx(1.26125e-3)
+    assert model.cds_loss(parameters) == pytest.approx(2.25e-4)
+    # tau = 1 nF (1 kohm + 800 ohm) = 1.8 us; the 200 ohm step relaxes with
+    # exp(-2.5/1.8) - exp(-7.5/1.8) = 0.233846 after RST opens and
+    # exp(-4.375/1.8) - exp(-9.375/1.8) = 0.082524 after it closes
+    relaxation = 1e-9 * 200 / 5e-6 * (0.233846 - 0.082524)
+    assert model.relaxation_loss(parameters, model.Cell(), model.Frame()) == pytest.approx(relaxation, rel=1e-4)
+    by_hand = 781250.0 * (1 - 0.01) * (1 - relaxation) / ((1 + 1.26125e-3) * (1 + 2.25e-4))
+    assert model.conversion_gain(parameters) == pytest.approx(by_hand, rel=1e-6)
+    # 1 nF 800 ohm / 5 us times 0.082524
+    assert model.memory_share(parameters) == pytest.approx(0.16 * 0.082524, rel=1e-4)
+
+
+def test_ripple_and_over_range_worked_by_hand():
+    parameters = round_parameters()
+    impedance = abs(1e3 + 1 / (2j * np.pi * 3.3e6 * 1e-9))
+    peak = 30e-6 / impedance
+    # 16.5 ripple periods in the window leave one half period, 2 i / omega
+    omega = 2 * np.pi * 3.3e6
+    assert model.worst_ripple_shift(parameters) == pytest.approx(2 * peak / omega / 5e-6)
+    assert model.ripple_shift(parameters, 0.0) == pytest.approx(2 * peak / omega / 5e-6)
+    assert model.ripple_shift(parameters, 0.25) == pytest.approx(0.0, abs=1e-15)
+    # 0.6 V on 8 pF over the 7.5 us from RST opening to S2
+    assert model.overrange_current(parameters) == pytest.approx(0.6 * 8e-12 / 7.5e-6)
+
+
+def test_rate_scales_the_frame():
+    frame = model.Frame(50e3)
+    assert frame.window == pytest.approx(10e-6)
+    assert frame.rst_open_to_s1 == pytest.approx(5e-6)
+    assert frame.ramp == pytest.approx(15e-6)
+
+
+def test_prediction_refuses_what_the_frame_cannot_make():
+    parameters = round_parameters()
+    with pytest.raises(model.ModelError, match="full scale"):
+        model.predict(parameters, 600e-9)
+    with pytest.raises(model.ModelError, match="timed up to"):
+        model.predict(parameters, 100e-9, frame=model.Frame(200e3))
+    with pytest.raises(model.ModelError, match="over-range"):
+        model.predict(parameters, 100e-9, frame=model.Frame(50e3))
+    with pytest.raises(model.ModelError, match="not a rate"):
+        model.predict(parameters, 100e-9, frame=model.Frame(float("nan")))
+
+
+def test_command_line_gives_a_message_and_no_number(capsys):
+    for arguments in (["--corner", "nokit", "--iin", "1e-7"], ["--corner", "tt", "--iin", "1e-6"], ["--corner", "tt", "--fs", "1e6", "--iin", "1e-7"]):
+        assert model.main(arguments) == 1
+        printed = capsys.readouterr()
+        assert printed.out == ""
+        assert printed.err.startswith("model: ")
+
+
+def test_committed_parameters_hold_every_corner():
+    text = json.loads(model.PARAMETERS.read_text())
+    assert "make model" in text["generated_by"]
+    for corner in ("tt", "ss", "ff"):
+        parameters = model.load_parameters(corner)
+        result = model.predict(parameters, 100e-9)
+        assert 0.6e6 < result["gain"] < 0.9e6
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corners": {"tt": {"cint": 8e-12}')
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.load_parameters("tt", path)
+    path.write_text('{"corners": {"tt": {"cint": 8e-12}}}')
+    with pytest.raises(model.ModelError, match="no "):
+        model.load_parameters("tt", path)
+
+
+def test_fit_collect_refuses_a_folder_without_parameters(tmp_path):
+    with pytest.raises(model.ModelError):
+        fit.collect([tmp_path], tmp_path / "out.json")
