@@ -1,4 +1,4 @@
-model: readout conversion gain on transistors, cell currents of +400, 0 and -400 nA
+model: readout conversion gain on transistors, cell currents of +400 and -400 nA
 .include spice/indigo_control.sp
 .include spice/indigo_readout.sp
 .include benches/randles.sp
@@ -28,8 +28,7 @@ rvref vref_source vref 1k
 * three conversions a level, so that one follows the settling pair of each corner
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
 + {record_start+level} {1.25+3.2*step}
-+ {record_start+2*level} {1.25+3.2*step}
-+ {record_start+3*level} {1.25})
++ {record_start+2*level} {1.25})
 rvsrc vsrc_source vsrc 1k
 bcounter ce 0 v=2*v(vref_source)-v(vsrc_source)
 vce_sense ce ce_cell 0
@@ -60,7 +59,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 157.5u 0 100n
+tran 20n 127.5u 0 100n
 write model_conversion.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -323,6 +323,34 @@ Seeded noise sources stalled the transient.
    The cross-check deck keeps the piecewise-linear sources and ngspice's
    default trapezoidal integration, which runs the whole 1.05 ms.
 
+Sequencer flow and gate netlist
+-------------------------------
+
+Hold repair stopped at the clock tree.
+   The first SDC set a clock uncertainty of 1 ns, which the flow also applied
+   to hold, and repair after the tree stopped with RSZ-0060 at -0.88 ns. The
+   uncertainty is gone. At the 250 ns period it added nothing to setup.
+   ``signoff sim signoff/indigo_redox.toml flow`` then read 199.2 ns of setup
+   slack, 0.122 ns of hold slack and no routing violation.
+
+The flow's fill placed decap cells.
+   The platform's fill list holds the decap cells. ``flow/config.mk`` lists
+   only sg13g2_fill_1 and sg13g2_fill_2.
+
+The gate netlist converter found every net undriven.
+   The kit's Liberty writes ``direction : "output"`` in quotes, so no pin
+   read as an output. The parser takes the quotes. It also passed a netlist
+   with a missing comma between two pins, and it now requires the commas.
+
+The power-down bench took 30 minutes at ff with the sequencer as gates.
+   The synthesised sequencer holds 157 kit cells, about 2,000 more PSP
+   devices than the channel, and each time step cost about seven times what
+   it did under d_cosim (166 s against 17 s for 10 us). The clock now stops
+   until 110 us and runs only over the window where its DVDD current is
+   read. With the clock running the DVDD current read 4.66 uA at ff, almost
+   all of it the clock reaching the 35 flip-flops, which PD resets but does
+   not stop.
+
 Behavioural model
 -----------------
 
@@ -742,6 +770,21 @@ CI still took 67 to 76 minutes against the 30 that it aims at.
    minutes). The ramp wake-up, sharing the 8 cores with up to 15 other runs,
    took 56 minutes and set the end; the channel's configuration was done
    after 50.
+
+CI still took 56 minutes with the records in their own configuration.
+   Run alone, the runs of the three configurations added up to about 6.4
+   hours of one core, so 8 cores could not end them in 30 minutes, and the
+   ramp wake-up alone took 38 minutes. The specification lets sweeps too long
+   for CI run as make targets whose results are recorded. The ramp wake-up,
+   the step, the memory and the electrode range moved to
+   ``records/indigo_redox_records.toml``, outside ``signoff/``, which
+   ``make records`` runs and whose table it writes to ``doc/records.md``,
+   misses included. The triangle of channel_typ became one period at 5 kHz
+   and +-20 mV, the same +-400 nA through Cdl in 20 conversions instead of 40
+   (272.5 us instead of 472.5 us). ``signoff sim signoff/indigo_redox.toml
+   channel_typ --corner tt`` read 0.024 %FS with it, in 11.5 minutes beside
+   four other runs. The model's transistor conversion holds two levels,
+   +400 and -400 nA, with one judged conversion each.
 
 The step bench stopped on a too-small step at ff.
    In the clean-clone CI run of commit f785ba2, the first with KLU and the

@@ -29,9 +29,10 @@ Findings of the first review
        4.4 us after RST closes. The memory of the previous conversion is
        budgeted at 0.25% of it.
      - ``channel`` at every corner, with the Cdl current changing sign every
-       four conversions (+250, -250, +500, -500 nA, then 0), and ``memory``
-       (L6), whose row is open in ``signoff/pending``. The model part is
-       pending (``model``, ``indigo_redox:spec:model_agreement``).
+       four conversions (+250, -250, +500, -500 nA, then 0), ``memory``
+       (L6) in ``make records``, whose row is open in ``signoff/pending``,
+       and the ``model`` bench, which carries the WE time constant with Rs
+       Cdl and holds the model's gain to the transistors' at every corner.
    * - R2
      - Samples judged against the WE pin charge already contain every error
        made at WE, so a 1% extra Cdl charge scored zero.
@@ -73,7 +74,8 @@ Findings of the first review
      - serious
      - The model-caught circuit fault is chosen from the model's prediction
        to exceed its limit by 20% at tt.
-     - Pending (``fault_model``), with the model.
+     - The planted fault ``summing_resistors_long`` (R1 and R2 ten times too
+       long, 193 pA predicted at tt) on the ``model`` bench's noise row.
    * - R8
      - The noise budget left out the potentiostat's wideband noise through Cdl.
      - serious
@@ -87,7 +89,8 @@ Findings of the first review
        while SH holds.
      - The sequencer testbench checks that VALID is never high while SH
        tracks, a late, a missing and a lost BIAS_OK, and CLK stopped in each
-       phase. ``wakeup_ramp`` runs the 1 ms AVDD ramp with PD low at tt.
+       phase. ``wakeup_ramp`` runs the 1 ms AVDD ramp with PD low at tt in
+       ``make records``.
        VALID never rises before BIAS_OK, but the first VALID comes with AVDD
        at 2.5 V and its held output is far from the settled one, so the row
        ``wakeup_ramp_settling`` is open in ``signoff/pending``.
@@ -115,9 +118,10 @@ Findings of the first review
    * - R13
      - The CI run time was an estimate.
      - moderate
-     - The long whole-channel records run in a configuration of their own,
-       beside the channel's, so the longest starts at once; benches save
-       only what they measure.
+     - The long whole-channel records (ramp wake-up, step, memory,
+       electrode range) run outside CI in ``make records``, and their last
+       table is kept in ``doc/records.md``; benches save only what they
+       measure.
      - The CI time is recorded in the README.
 
 Cases of the second reading
@@ -160,8 +164,8 @@ Cases of the second reading
        conversion. Its error is printed apart, and every other conversion is
        held to 0.5%.
      - ``channel_typ``, ``channel`` and ``linearity`` print
-       ``settling_error_pct_fs``. The datasheet's settling time is pending
-       (``datasheet``).
+       ``settling_error_pct_fs``, and the datasheet gives the settling
+       after a corner of the command.
    * - C4
      - Only LOOP waited for BIAS_OK, so VALID could rise with the loop open
        when AVDD came up after PD release.
@@ -199,7 +203,8 @@ test or run that now covers it.
        SH and restarts the warm-up count, so no conversion that saw
        over-range is VALID.
      - Project rows ``step_cell_potential`` and ``step_held_output`` on the
-       ``step`` bench at every corner, ``overflow_threshold_high`` and
+       ``step`` bench at every corner in ``make records``,
+       ``overflow_threshold_high`` and
        ``overflow_threshold_low`` on ``overflow_dc``, and the sequencer
        testbench's over-range cases.
    * - L2
@@ -247,15 +252,17 @@ test or run that now covers it.
      - A bench whose current alternates between +500 and -500 nA
        conversion by conversion, and command corners away from the S2
        phase in every bench.
-     - Project row ``memory`` on the ``memory`` bench at every corner;
-       ``tests/test_memory_step.py`` checks the fit with known answers.
+     - Project row ``memory`` on the ``memory`` bench at every corner in
+       ``make records``; ``tests/test_memory_step.py`` checks the fit with
+       known answers.
    * - L7
      - At Cdl = 10 nF the reset disturbance relaxes with Rs Cdl, so the gain
        moved by -24% and conversions carried tens of % FS of memory.
      - moderate
      - The accuracy over the electrode range is recorded.
-     - Stretch row ``channel_electrode_range`` at 100 pF and 10 nF; 1 nF is
-       the row ``channel``.
+     - Stretch row ``channel_electrode_range`` at 100 pF and 10 nF in
+       ``make records``; 1 nF is the row ``channel``. The datasheet states
+       the accuracy over the range.
    * - L8
      - The level shifter's own design corner was never run, and a shifter
        whose input was high kept its output high when DVDD was lost.

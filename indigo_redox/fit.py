@@ -6,8 +6,6 @@ compares the model's conversion gain with one short transistor conversion.
 """
 
 import argparse
-import contextlib
-import io
 import json
 import os
 import re
@@ -264,21 +262,32 @@ def noise_fit(folder, header, netlist, temperature, cint):
 
 
 def transistor_gain(folder, header, netlist):
-    """Conversion gain of the readout on transistors, from its judged conversions, in V/A."""
+    """Conversion gain of the readout on transistors, from the judged conversion of each level, in V/A."""
     if not SEQUENCER.is_file():
         raise ModelError(f"{SEQUENCER}: no sequencer; run make build")
     run_deck(DECKS["conversion"], folder, header, netlist)
-    printed = io.StringIO()
+    names = dict(measure.VECTORS, **CONVERSION_VECTORS)
     try:
-        with contextlib.redirect_stdout(printed):
-            _, settling, _ = measure.channel(Path(folder) / "model_conversion.raw", vectors=CONVERSION_VECTORS)
+        data, time, conversions = measure.load(
+            Path(folder) / "model_conversion.raw", names["az"], names["sh"], names["vout"], names["current"]
+        )
+        corners = measure.record_corners(data, time, names)
     except (measure.MeasurementError, rawfile.RawfileError) as error:
         raise ModelError(f"transistor conversion: {error}") from None
-    (Path(folder) / "model_conversion.txt").write_text(printed.getvalue())
-    found = parse_values(printed.getvalue())
-    if "gain_mv_per_na" not in found or (~settling).sum() < 3:
-        raise ModelError("the transistor conversion gave no gain from three judged conversions")
-    return -found["gain_mv_per_na"] * 1e6
+    conversions = [conversion for conversion in conversions if conversion.s2 > corners[0]]
+    settling = measure.settling_mask(conversions, corners)
+    lines = []
+    for index, (conversion, flag) in enumerate(zip(conversions, settling)):
+        kind = "settling" if flag else "judged"
+        lines.append(f"conversion {index}: S1 {conversion.s1 * 1e6:.3f} us, {conversion.current * 1e9:+.2f} nA, VOUT {conversion.vout:.5f} V, {kind}")
+    (Path(folder) / "model_conversion.txt").write_text("\n".join(lines) + "\n")
+
+    judged = [conversion for conversion, flag in zip(conversions, settling) if not flag]
+    currents = np.array([conversion.current for conversion in judged])
+    if len(judged) < 2 or np.ptp(currents) < measure.FULL_SCALE:
+        raise ModelError("the transistor conversion needs judged conversions at two levels a full scale apart")
+    gain, _ = np.polyfit(currents, [conversion.vout for conversion in judged], 1)
+    return -gain
 
 
 def fit(folder, header, netlist, temperature, corner):

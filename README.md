@@ -132,18 +132,36 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it runs |
 |---|---|
 | `make typ` | the whole channel at typical: the triangle record on transistors with the sequencer acting |
-| `make check` | what CI runs: the sequencer and layout builds, the pytest suite, and `signoff run` on the three configurations side by side: `signoff/indigo_redox.toml` (the channel's locked rows and the block rows), `signoff/indigo_redox_records.toml` (the long whole-channel records: the ramp wake-up, the step, the memory and the electrode range) and `signoff/indigo_integrator_core.toml` (the drawn core) |
+| `make check` | what CI runs: the sequencer, gate netlist and layout builds, the pytest suite, and `signoff run` on both configurations side by side, `signoff/indigo_redox.toml` (every row of the specification and the block rows) and `signoff/indigo_integrator_core.toml` (the drawn core) |
 
-`make build` compiles the sequencer RTL for ngspice's d_cosim and draws the
-integrator core. `make layout` draws the core alone, `make drc` and
-`make lvs` check it, `make pex-sim` runs the linearity bench on its extracted
-netlist at tt, and `make plot` redraws its image. `make corners`
-runs every row of both channel configurations at its corners, `make mismatch` the 30-sample run of the cell
-potential, `make logic-bench` the sequencer testbench and reset test, and
-`make pending` prints what is not met or not built. `make model` runs the
-noise estimate at tt, and it fails while the model's agreement row has no
-figure. `make noise-check` then runs the seeded transient cross-check of the
-estimate at tt, which CI does not run.
+`make build` compiles the sequencer RTL for ngspice's d_cosim, synthesises
+it with the flow's own synthesis step into kit cells for the power-down
+bench, and draws the integrator core. `make layout` draws the core alone,
+`make drc` and `make lvs` check it, `make pex-sim` runs the linearity bench
+on its extracted netlist at tt, and `make plot` redraws its image.
+`make corners` runs every row of the channel's configuration at its corners,
+and `make mismatch` the 30-sample run of the cell potential. `make logic`
+runs the sequencer testbench, the Icarus reset test and the OpenROAD flow.
+
+`make model` fits the behavioural model at tt, ss and ff from block runs
+and a short transistor conversion, and writes
+`indigo_redox/model_parameters.json`. The model then answers from that file:
+
+```
+python -m indigo_redox.model --corner ss --fs 1e5 --iin 1e-7
+```
+
+prints the held output, each error term and the noise at that corner and
+conversion rate. It refuses an unknown corner, a rate that the frame can't
+make and a current beyond full scale. `make cv` runs a cyclic-voltammetry
+record of one whole cycle on the model (E over +-0.5 V at 100 mV/s, a
+surface-bound couple on the Randles cell) and plots it. `make records` runs
+the long whole-channel records outside CI (the wake-up in a 1 ms AVDD ramp,
+the step of E, the memory and the electrode range) and writes their table
+to `doc/records.md`, misses included. `make plots` redraws the datasheet's
+plots from the last `make check`, and `make noise-check` runs the seeded
+transient cross-check of the noise estimate at tt. `make pending` prints
+what is not met.
 
 ## Tools
 
@@ -152,8 +170,9 @@ estimate at tt, which CI does not run.
 | signoff | the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 (iverilog, vvp, libvvp for d_cosim) | the sequencer in the channel benches, its testbench and reset test |
-| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | hv MOS, rppd, cap_cmim, cparasitic and the standard cells |
-| Python 3.11 with numpy, scipy and pytest | the measurement code, the model and their tests |
+| OpenROAD flow scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the sequencer's synthesis, place and route and timing |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | hv MOS, rppd, cap_cmim, cparasitic, the standard cells and their Liberty |
+| Python 3.11 with numpy, scipy, matplotlib and pytest | the measurement code, the model, the plots and their tests |
 | KLayout Python module (`$PYTHON_EXE`) | draws the integrator core from the PDK's PCells, and its image |
 | Magic, netgen and KLayout DRC | the core's extraction, LVS and DRC, run by signoff |
 
