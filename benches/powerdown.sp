@@ -5,11 +5,13 @@ indigo-redox power-down currents with PD asserted
 .include spice/indigo_readout.sp
 .include benches/randles.sp
 
-* supplies and references rise from zero, so the operating point is the unpowered one
+* AVDD and the references rise from zero, so the analog operating point is the unpowered one
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
 rsupply avdd_source avdd_wire 1
 lsupply avdd_wire avdd 1n
-vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})
+* DVDD is up with PD high from the start, the order that the datasheet asks for.
+* The kit cells stopped the solver at ss while DVDD ramped from zero.
+vdvdd dvdd_source 0 {dvdd}
 rdvdd dvdd_source dvdd 1
 
 * PD held high, the clock stopped until 110 us and then running
@@ -18,7 +20,7 @@ rdvdd dvdd_source dvdd 1
 * current is read.
 vclock clock_source 0 pulse(0 {dvdd} 110u 1n 1n {0.5/3.2e6-1n} {1/3.2e6})
 rclock clock_source clk 50
-vpd pd_source 0 pwl(0 0 0.5u {dvdd})
+vpd pd_source 0 {dvdd}
 rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k

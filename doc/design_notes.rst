@@ -351,6 +351,15 @@ The power-down bench took 30 minutes at ff with the sequencer as gates.
    all of it the clock reaching the 35 flip-flops, which PD resets but does
    not stop.
 
+The power-down bench stopped at tt and ss with the sequencer as gates.
+   In the clean-clone CI run of commit a0acf3a ngspice stopped the
+   power-down deck at tt and ss with "timestep too small" within 0.25 us,
+   while DVDD ramped from zero. The 157 kit cells alone stopped the same way
+   at ss with DVDD near 0.43 V, and ran through with DVDD up from the start.
+   A smaller reltol, a node shunt, a larger gmin and a 5 us ramp did not
+   help. DVDD and PD are now up from the start and AVDD ramps from zero,
+   the order that the datasheet asks for.
+
 Behavioural model
 -----------------
 
