@@ -793,7 +793,13 @@ CI still took 56 minutes with the records in their own configuration.
    (272.5 us instead of 472.5 us). ``signoff sim signoff/indigo_redox.toml
    channel_typ --corner tt`` read 0.024 %FS with it, in 11.5 minutes beside
    four other runs. The model's transistor conversion holds two levels,
-   +400 and -400 nA, with one judged conversion each.
+   +400 and -400 nA, with one judged conversion each. In the clean-clone CI
+   run of commit 53c713f ``make check`` took 2,333 s (39 minutes): 1,719 s
+   for the channel's rows and 596 s for its planted faults, most of that the
+   noise fault, which reruns the ``model`` bench with its transistor
+   conversion at every corner. This is the third recorded change of the CI
+   time, after KLU with the step cap and the records' own configuration,
+   and CI still misses the 30 minutes that it aims at.
 
 The step bench stopped on a too-small step at ff.
    In the clean-clone CI run of commit f785ba2, the first with KLU and the

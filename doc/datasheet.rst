@@ -1,0 +1,455 @@
+indigo-redox datasheet
+======================
+
+indigo-redox is a power-gated, one-channel amperometric front end for an
+electrochemical sensor on IHP SG13G2. A potentiostat holds the working
+electrode (WE) at VREF and the reference electrode (RE) at VREF minus the
+commanded cell potential E = V(VSRC) - V(VREF). A switched-capacitor
+integrator with correlated double sampling converts the current that leaves
+WE into a held voltage on VOUT, one conversion every 10 us from a 3.2 MHz
+clock. Full scale is +-500 nA. AVDD is 3.0 to 3.6 V, DVDD is 1.08 to 1.32 V
+and the temperature range is 0 to 85 C.
+
+Each figure below names its source. *Transistors* means a whole-channel or
+block run in ngspice with every analog block on transistors, the integrator
+core as its extracted layout and every other block as its schematic.
+*Model* means the behavioural model (``indigo_redox/model.py``) with the
+parameters fitted by ``make model`` from block runs of the same netlists
+(``indigo_redox/model_parameters.json``). The runs are named in the Sources
+section at the end.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - AVDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply, up with PD high before PD is released
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - CE
+     - output
+     - AVDD
+     - counter electrode drive, high impedance until the loop is closed
+   * - RE
+     - input
+     - AVDD
+     - reference electrode sense
+   * - WE
+     - inout
+     - AVDD
+     - working electrode, held at VREF
+   * - VSRC
+     - input
+     - AVDD
+     - cell command, E = V(VSRC) - V(VREF)
+   * - VREF
+     - input
+     - 1.25 V
+     - external quiet reference, drives gates only
+   * - VOUT
+     - output
+     - AVDD
+     - held output, falls as the current that leaves WE rises
+   * - CLK
+     - input
+     - DVDD
+     - 3.2 MHz master clock, 32 ticks a conversion
+   * - PD
+     - input
+     - DVDD
+     - power-down, active high, also the sequencer reset
+   * - VALID
+     - output
+     - DVDD
+     - high while VOUT holds a settled conversion
+
+Conversion
+----------
+
+Every event of a conversion falls on a rising edge of CLK. The window from
+S1 to S2 is exactly 16 clock periods (5 us at 3.2 MHz), whatever the duty
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Tick
+     - Event
+   * - 0
+     - SH opens and S2 is taken; VOUT holds and VALID rises once the channel
+       has warmed up
+   * - 1
+     - Cin parks on the CDS output and AZ closes
+   * - 2
+     - RST closes across Cint
+   * - 8
+     - RST opens and the integrator ramps
+   * - 9
+     - Cin returns to the integrator output
+   * - 16
+     - AZ opens and S1 is taken
+   * - 26
+     - SH closes and tracks the CDS output, VALID falls
+
+The conversion gain is G = (T_meas/Cint)(Cin/Cf)G_sf, less the finite gain
+of both amplifiers, the group delay that S2 sees through the CDS stage and
+the follower, and the charge that Cdl takes back when WE steps at RST. VOUT
+falls by G for each ampere that leaves WE. Cint, Cin and Cf are cap_cmim
+arrays, so G follows the capacitor corner.
+
+Wake-up
+-------
+
+PD clears the sequencer asynchronously. After PD is released the sequencer
+counts ticks of CLK and waits for the synchronised BIAS_OK of the bias
+before it closes the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 25 15
+
+   * - Step
+     - Outputs
+     - Tick after PD release
+     - Time
+   * - bias on
+     - BIAS_EN
+     - 2
+     - 0.6 us
+   * - loop closed, integrator in reset, Cin parked
+     - LOOP, RST, AZ
+     - 16, and not before BIAS_OK
+     - 5 us
+   * - first conversion frame, RST opens at its tick 8
+     - conversions
+     - 64
+     - 20 us
+   * - first CDS pair complete
+     - S2
+     - 96
+     - 30 us
+   * - second CDS pair complete
+     - VALID
+     - 128
+     - 40 us
+
+VALID waits for the second pair, because the first conversion carries the
+tail of the cell's step from rest to E. DVDD must be up with PD high before
+PD is released, and PD must be held high until AVDD is within its range: in
+a 1 ms AVDD ramp with PD low the first VALID comes with AVDD at 2.60 V and
+its output is 25.4 %FS from its settled value (records, tt). If CLK stops
+during integration the integrator rails and WE is released.
+
+.. image:: plots/wakeup.png
+   :width: 80%
+
+Over-range and recovery
+-----------------------
+
+A window comparator on the integrator output trips when it moves beyond the
+trip level from VREF. The sequencer then returns the readout to its reset
+state, where the integrator holds WE at VREF in unity gain, until the next
+RST-opening tick after the over-range has gone. VALID stays low for every
+conversion that saw over-range and returns after two clean conversions, as
+at wake-up. The integrator reaches the trip by S2 at the over-range current
+below (model, from the trip levels of ``benches/overflow_dc.sp`` and the
+fitted Cint).
+
+A step of E charges Cdl far faster than full scale, so every step of the
+command is an over-range. The step record holds E stepped across +-0.5 V in
+20 us and a wake-up from an electrode left charged.
+
+Electrical characteristics
+--------------------------
+
+The README's Results section lists every row of the specification with its
+limit, worst figure and corner, from the run named there. The figures below
+add what the rows do not hold.
+
+Conversion gain
+---------------
+
+VOUT falls by the conversion gain for each nA that leaves WE. The gain
+follows the cap_cmim corner through Cint, and the trim-free accuracy rows
+are judged against a best-fit line, so the gain below is a typical value,
+not a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Corner
+     - Cint (pF), model fit
+     - (T/Cint)(Cin/Cf)G_sf (mV/nA), model
+     - gain (mV/nA), model
+     - gain (mV/nA), transistors
+     - model against transistors
+   * - tt
+     - 8.138
+     - 0.7735
+     - 0.7595
+     - 0.7612
+     - 0.22%
+   * - ss
+     - 8.939
+     - 0.7033
+     - 0.6900
+     - 0.6919
+     - 0.28%
+   * - ff
+     - 7.341
+     - 0.8583
+     - 0.8423
+     - 0.8441
+     - 0.21%
+
+The plot shows the held output and its error against each corner's
+best-fit line over the nine currents of the linearity record (transistors).
+
+.. image:: plots/transfer.png
+   :width: 80%
+
+The transistor gain in the table is the model bench's own conversion of +400 and
+-400 nA on the readout (``make model``). The model's gain is 1.8% below
+(T/Cint)(Cin/Cf)G_sf at tt. The group delay that S2 sees through the CDS
+stage and the follower (57 ns) costs 1.15%, the charge that Cdl takes back
+when WE steps at RST 0.62%, and the finite gain of both amplifiers 0.05%.
+
+The conversion rate may be set from 69.5 kHz (tt; 58.8 kHz at ss and
+82.0 kHz at ff) to 125 kHz, the clock being 32 times the rate. Below that
+range full scale ramps the integrator past its over-range trip by S2, and
+above it the sequencer is not timed (model, and the flow's 4 MHz
+constraint). The model refuses a rate outside the range.
+
+Over-range current
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - trip from VREF, high and low (V)
+     - current that reaches the trip by S2 (nA)
+   * - tt
+     - 0.663, 0.683
+     - 719
+   * - ss
+     - 0.713, 0.735
+     - 850
+   * - ff
+     - 0.623, 0.649
+     - 610
+
+The trip levels come from ``benches/overflow_dc.sp`` on the schematic and
+the currents from the model (``make model``).
+
+Accuracy over the electrode range
+---------------------------------
+
+The rows hold at Cdl = 1 nF. Each reset steps WE, and the step relaxes with
+tau = Cdl (Rs + Z_int), so both the gain and the memory of the previous
+conversion grow with Cdl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - Cdl
+     - tau (us), model
+     - gain at tt (mV/nA), model
+     - memory at tt, model
+     - channel error at tt, transistors
+   * - 100 pF
+     - 0.18
+     - 0.7645
+     - 0.00%
+     - 0.18 %FS
+   * - 1 nF
+     - 1.78
+     - 0.7595
+     - 1.27%
+     - see the row channel
+   * - 10 nF
+     - 17.8
+     - 0.7552
+     - 30.0%
+     - 25.6 %FS
+
+The channel errors at 100 pF and 10 nF are the electrode-range record of
+``make records``, last run in the clean-clone CI run of commit aff21e5
+(``doc/records.md``). The memory record on transistors read 2.20% at tt at
+1 nF, so the model's memory is a lower bound. At 10 nF the channel does
+not hold 0.5 %FS. Two integrators that take turns would keep WE
+undisturbed through the reset.
+
+Current and power
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Current
+     - Corner
+     - Source
+   * - AVDD while converting, 3.3 V
+     - 1.31 mA (4.3 mW)
+     - tt
+     - transistors, the channel record
+   * - AVDD with PD asserted
+     - 10.6 nA at tt, 2.9 nA at ss, 74.7 nA at ff
+     - all
+     - transistors, the power-down record
+   * - DVDD with PD asserted, CLK running
+     - 2,583 nA at tt, 2,003 nA at ss, 4,229 nA at ff
+     - all
+     - transistors, the sequencer as its synthesised kit cells
+   * - DVDD with PD asserted, CLK stopped
+     - 25 nA at tt, 1.9 nA at ss, 1,246 nA at ff
+     - all
+     - the same run
+
+PD resets the sequencer but does not stop CLK at its flip-flops, so most of
+the DVDD current with PD asserted is the clock. Stopping CLK in power-down
+leaves the leakage of the kit cells.
+
+Noise
+-----
+
+The input-referred noise over 1 to 100 Hz is an estimate from .noise and
+kT/C, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The model folds the .noise density of the potentiostat
+and the integrator, with the cell attached, through the CDS transfer
+``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - total (pA rms)
+     - RE side
+     - WE side
+     - 1/f
+   * - tt
+     - 117.4
+     - 106.9
+     - 24.4
+     - 31.7
+   * - ss
+     - 108.6
+     - 98.1
+     - 24.0
+     - 30.6
+   * - ff
+     - 131.2
+     - 120.4
+     - 25.9
+     - 33.9
+
+The RE side (the control amplifier, the summing resistors and the two
+buffers) dominates. The plot shows the current-noise density of each group
+before CDS and folding, from the fitted parameters.
+
+.. image:: plots/noise.png
+   :width: 80%
+
+Supply ripple
+-------------
+
+A 30 mVpp, 3.3 MHz square with 1 ns edges on AVDD, through 1 Ohm and 1 nH,
+shifts the output at 100 nA by at most 1.27 nA (ff, ripple phase 0,
+transistors). Each locked ripple phase runs four gated segments a sixteenth
+of a period apart, so each corner is sampled at 16 phases. The model's
+shift, 0.59 to 0.71 nA over the corners, takes only the ripple at RE and WE
+through the cell and reads below the transistors.
+
+.. image:: plots/ripple.png
+   :width: 80%
+
+Settling after a corner of the command
+--------------------------------------
+
+The conversion whose window holds a corner of the command, and the next one,
+carry the cell's own response to the change of slope and are printed apart
+as settling conversions. In the triangle record at tt they read up to
+36 %FS, and in the channel record up to 46 %FS.
+The second conversion after a corner holds the specification's accuracy.
+
+Cyclic voltammetry on the model
+-------------------------------
+
+``make cv`` runs one whole cycle of E over +-0.5 V at 100 mV/s on the
+Randles cell (Rs 1 kOhm, Cdl 1 nF, Rct 1 MOhm) with a reversible
+surface-bound couple at E0 = 0 V whose peak is 250 nA, at 100 kHz, which is
+2,000,000 conversions at tt. Each conversion is read back with the model's
+own gain. The largest error against the cell's own current is 0.127 %FS,
+the model's worst ripple shift of 0.66 nA. The model's noise, drawn white
+from conversion to conversion and scaled to its in-band estimate, is
+2.64 nA rms a conversion and 119 pA rms in 1 to 100 Hz in the record. The
+record is a model figure.
+
+.. image:: plots/cv_record.png
+   :width: 80%
+
+Area
+----
+
+The integrator core is drawn and measures 263.4 um by 296.0 um
+(78,005 um², ``signoff run signoff/indigo_integrator_core.toml``). The
+sequencer, placed and routed by ``make logic``, holds 184 kit cells of
+3,114 um² on a 17,689 um² die at 30% utilisation. The other blocks are not
+drawn. Their devices (w times l of every MOS, cap_cmim and rppd in the
+schematics) add up to 159,500 um², of which 144,000 um² are cap_cmim, most
+of it the control amplifier's compensation. With the capacitors at 1.3
+times their area and the rest at the 7 times that the drawn core shows,
+they would take about 0.30 mm², so the macro would be about 0.4 mm². This
+is an estimate, not a layout.
+
+.. image:: indigo_integrator_core.png
+   :width: 60%
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Source
+     - Run
+   * - transistors
+     - the clean-clone CI run of commit 53c713f (``.ci/run``, ``signoff run
+       signoff/indigo_redox.toml``), with the integrator core as its
+       extracted layout and every other block as its schematic
+   * - drawn core
+     - ``signoff run signoff/indigo_integrator_core.toml`` in the same run
+   * - model
+     - ``make model`` at commit a0acf3a's circuit, whose fits are committed in
+       ``indigo_redox/model_parameters.json``; the CI run's ``model`` bench
+       repeats the same fits
+   * - records
+     - ``doc/records.md``, the records last run in the clean-clone CI run of
+       commit aff21e5
+   * - plots
+     - ``make plots`` (``python -m indigo_redox.plots``) on the CI run's
+       ``build/signoff/indigo_redox`` and the parameter file, ``make cv``
+       for the CV record and ``make plot`` for the layout

@@ -30,83 +30,86 @@ that saw over-range and returns after two clean conversions, as at wake-up.
 ## Results
 
 The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
-0 C with wcs passives, ff 3.6 V 85 C with bcs passives). Every analog block
-is transistors. The integrator core is its extracted layout, which Magic
-extracts from `build/gds/indigo_integrator_core.gds`, and every other block
-is its schematic. The figures come from the clean-clone CI run of commit
-aff21e5 on 2026-12-23 (`.ci/run`, which runs `make check`, ended with exit
-0). Of its three configurations, the core's ended in `SIGNOFF PASS`, and the
-channel's and the records' in `SIGNOFF OPEN`, every failure standing in
-`signoff/pending`. No figure comes from the behavioural model except the
-noise estimate, which the `model` bench computes from .noise runs.
+0 C with wcs passives, ff 3.6 V 85 C with bcs passives), from the
+clean-clone CI run of commit 53c713f on 2026-12-24 (`.ci/run`, which runs
+`make check`, ended with exit 0, and both configurations ended in
+`SIGNOFF PASS`). Every analog block is transistors. The integrator core is
+its extracted layout, which Magic extracts from
+`build/gds/indigo_integrator_core.gds`, and every other block is its
+schematic. The noise and the model's agreement come from the behavioural
+model, fitted by the `model` bench from block runs at each corner. The
+long records run outside CI (`make records`), and their figures come from
+their last run, in the clean-clone CI run of commit aff21e5 with the same
+circuit (`doc/records.md`).
 
-| Row | Limit | Worst | Where | Configuration |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.039 %FS | tt | channel |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | channel |
-| linearity, readout wrapper | 0.5 %FS | 0.0079 %FS | ss | channel |
-| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.27 nA | ff, ripple phase 0 | channel |
+| channel_typ, triangle record | 0.5 %FS | 0.024 %FS | tt | transistors |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | transistors |
+| linearity, readout wrapper | 0.5 %FS | 0.0079 %FS | ss | transistors |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.27 nA | ff, ripple phase 0 | transistors |
+| cell potential error | 15 mV | 0.72 mV | ss | transistors |
+| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | transistors |
+| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | transistors |
+| wake-up, PD release to VALID | 50 us | 41.2 us | ss | transistors |
+| wake-up, first held output | 1 %FS | 0.63 %FS | ss | transistors |
+| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | transistors |
+| active AVDD current | 1.4 mA | 1.31 mA | tt | transistors |
+| noise, 1 to 100 Hz, estimate | 150 pA rms | 131.2 pA | ff | model |
+| model's gain against the transistors' | 1 % | 0.28 % | ss | model and transistors |
+| RE buffer phase margin | 50 deg | 70.9 deg | ff | transistors |
+| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
+| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | transistors |
+| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | transistors |
+| BIAS_OK high after PD release or a ramp | 10 us | 1.84 us | ss | transistors |
+| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | transistors |
+| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | transistors |
+| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | transistors |
+| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | transistors |
+| ripple at CE and RE | 42 uV | 13.3 uV | ff | transistors |
+| ripple at WE | 31 uV | 26.1 uV | ss | transistors |
+| S&H gain | 0.97 min | 0.9986 | ss | transistors |
+| S&H gain flatness | 0.1 % | 0.047 % | ss | transistors |
+| sequencer testbench failures | 0 | 0 | RTL | Icarus |
+| sequencer reset test, unknown outputs | 0 | 0 | RTL | Icarus |
+| sequencer setup slack, slow and fast, 5% derate | 0 ns min | 199.2 ns | 4 MHz clock | OpenROAD flow |
+| sequencer hold slack, slow and fast, 5% derate | 0 ns min | 0.122 ns | 4 MHz clock | OpenROAD flow |
+| sequencer routing violations | 0 | 0 | routed | OpenROAD flow |
 | memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | records |
 | step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | records |
 | step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | records |
-| cell potential error | 15 mV | 0.72 mV | ss | channel |
-| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | channel |
-| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | channel |
-| wake-up, PD release to VALID | 50 us | 41.2 us | ss | channel |
-| wake-up, first held output | 1 %FS | 0.63 %FS | ss | channel |
 | wake-up in a 1 ms AVDD ramp, AVDD in range to VALID | 50 us | 0 us | tt | records |
 | wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | records |
 | wake-up in a 1 ms AVDD ramp, VALID while BIAS_OK is low | 0 | 0 | tt | records |
-| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | channel |
-| active AVDD current | 1.4 mA | 1.31 mA | tt | channel |
-| noise, 1 to 100 Hz, estimate | 150 pA rms | 129.6 pA | ff | channel |
-| RE buffer phase margin | 50 deg | 70.9 deg | ff | channel |
-| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | channel |
-| integrator phase margin, extracted core | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | core |
-| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | channel |
-| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | channel |
-| BIAS_OK high after PD release or a ramp | 10 us | 1.84 us | ss | channel |
-| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | channel |
-| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | channel |
-| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | channel |
-| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | channel |
-| sequencer testbench failures | 0 | 0 | RTL | channel |
-| sequencer reset test, unknown outputs | 0 | 0 | RTL | channel |
-| ripple at CE and RE | 42 uV | 13.3 uV | ff | channel |
-| ripple at WE | 31 uV | 26.1 uV | ss | channel |
-| S&H gain | 0.97 min | 0.9986 | ss | channel |
-| S&H gain flatness | 0.1 % | 0.047 % | ss | channel |
 
-The stretch rows read as follows in the same run. The noise estimate misses
-60 pA at every corner (107.5 to 129.6 pA). The channel error at Cdl 100 pF
-reads 0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS,
-because each reset disturbance relaxes with Rs Cdl = 10 us.
+The stretch rows read as follows. The noise estimate misses 60 pA at every
+corner (108.6 to 131.2 pA). The channel error at Cdl 100 pF reads
+0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS, because
+each reset disturbance relaxes with Rs Cdl = 10 us (records).
 
 The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
-`indigo_integrator_core.area_um2` from `signoff run
-signoff/indigo_integrator_core.toml` in the same run). That configuration
-ended in `SIGNOFF PASS`: DRC clean, LVS matched, extracted, the core's
-phase margin at least 73.5 deg at ff, and the planted Cint fault caught by
-LVS. Its extracted netlist in that run holds 105 MOS instances, one for
-each drawn finger.
+`indigo_integrator_core.area_um2`), and its configuration,
+`signoff/indigo_integrator_core.toml`, ended in `SIGNOFF PASS` in the same
+run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
+LVS. The channel's configuration holds the other three planted faults: a
+start-up device left out of the bias, the non-overlap of SH and RST removed
+from the sequencer, and the summing resistors R1 and R2 drawn ten times too
+long, which the model's noise catches at 192.9 pA at tt.
 
-The DVDD current with PD asserted, reported without a limit, is 182 to
-385 nA in the same run. The clock keeps running in the bench, so this
-includes the switching of the clock buffer. The conversion gain in the
+The DVDD current with PD asserted, reported without a limit, is 2.0 to
+4.2 uA with CLK running and the sequencer as its synthesised kit cells,
+because PD resets the flip-flops but does not stop their clock. With CLK
+stopped it is 1.9 nA at ss to 1.25 uA at ff. The conversion gain in the
 channel record was -0.757 mV/nA at tt, -0.688 at ss and -0.838 at ff,
 because Cint follows the capacitor corner. Each window that holds a corner
-of the command, and the next window after it, are settling conversions.
-They are printed apart and not held to the row. In the triangle record at
-tt they read up to 36 %FS, and in the channel record up to 46 %FS, because
-the cell current lags the replica by the potentiostat's closed-loop
-response. The replica on the VSRC and VREF pins, printed beside the figure
-for comparison, reads 0.186 %FS in the triangle record and up to
-0.163 %FS in the channel record.
+of the command, and the next window after it, are settling conversions,
+printed apart and not held to the row. They read up to 36 %FS in the
+triangle record and 46 %FS in the channel record, because the cell current
+lags the replica by the potentiostat's closed-loop response.
 
-The model's agreement and the sequencer's timing rows are not measured yet,
-because the model's gain term and the OpenROAD flow are not built.
-`signoff/pending` lists these, the rows that miss and every other part not
-built.
+`doc/datasheet.rst` gives the pins, the wake-up sequence, the over-range
+behaviour, the gain at each corner, the accuracy over the electrode range,
+the currents, the noise and the area, with plots in `doc/plots/`.
 
 ## Pins
 
@@ -181,29 +184,31 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 3,344 s (56 minutes) in the clean-clone CI run of commit
-aff21e5 on 8 cores, and the whole of `.ci/run` 3,352 s. That is within the
+`make check` took 2,333 s (39 minutes) in the clean-clone CI run of commit
+53c713f on 8 cores, and the whole of `.ci/run` 2,334 s. That is within the
 120 minutes that CI allows and over the 30 minutes that it aims at. The
-three configurations run side by side, with up to 16 ngspice runs on the 8
-cores. The core's took 6 minutes, and the channel's 50 minutes, of which
-channel_typ took 41. The records' configuration set the end: its 1.17 ms
-wake-up record in the 1 ms AVDD ramp took 56 minutes beside the other runs.
-Run at tt with `signoff sim` outside CI, the ramp record took 38 minutes,
-and the design notes (Benches) put all the runs of CI at about 6.4 hours of
-one core. 8 cores cannot finish those in 30 minutes,
-and a 2-core machine would need about 3 hours, over the 120 minutes of CI.
+channel's rows took 1,719 s and its three planted faults 596 s after them,
+most of it the noise fault, which reruns the `model` bench with its
+transistor conversion at every corner. The core's configuration ran beside
+them.
 
-KLU solves every whole-channel deck, steps of up to 100 ns are allowed
-between edges, and each ripple square runs only through its own segment
-(design notes, Benches). The core is drawn in wide fingers, because Magic
-writes one transistor for each drawn finger, and 325 extracted transistors
-had doubled the time of every whole-channel run (design notes, Integrator
-core layout).
+The long records run outside CI (`make records`). The triangle record of
+channel_typ is one period at 5 kHz, 20 conversions, and the power-down
+bench runs its clock only over the window where the DVDD current is read,
+because the sequencer is some 2,000 kit transistors there (design notes,
+Benches and Sequencer flow and gate netlist). KLU solves every
+whole-channel deck, steps of up to 100 ns are allowed between edges, and
+each ripple square runs only through its own segment. The core is drawn in
+wide fingers, because Magic writes one transistor for each drawn finger,
+and 325 extracted transistors had doubled the time of every whole-channel
+run (design notes, Integrator core layout).
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet, each figure with its source |
+| `doc/records.md` | the last table of the long records, generated by `make records` |
 | `doc/design_review.rst` | the review of the plan, with the test or run that covers each finding |
 | `doc/design_notes.rst` | each design failure met, with its cause and fix |
 | `doc/noise_check.rst` | the seeded transient check of the noise estimate at tt |
