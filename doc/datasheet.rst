@@ -167,13 +167,14 @@ trip level from VREF. The sequencer then returns the readout to its reset
 state, where the integrator holds WE at VREF in unity gain, until the next
 RST-opening tick after the over-range has gone. VALID stays low for every
 conversion that saw over-range and returns after two clean conversions, as
-at wake-up. The integrator reaches the trip by S2 at the over-range current
-below (model, from the trip levels of ``benches/overflow_dc.sp`` and the
-fitted Cint).
+at wake-up. The current at which the integrator reaches the trip by S2 is
+given under Over-range current.
 
-A step of E charges Cdl far faster than full scale, so every step of the
-command is an over-range. The step record holds E stepped across +-0.5 V in
-20 us and a wake-up from an electrode left charged.
+A fast step of E charges Cdl far faster than full scale and trips the
+over-range. With E stepped across +-0.5 V in 20 us, and after a wake-up
+from an electrode left charged, the cell potential error is at most
+0.81 mV and the held output is within 0.40 %FS of its settled value from
+50 us after the command settles (step record, ss, ``doc/records.md``).
 
 Electrical characteristics
 --------------------------
