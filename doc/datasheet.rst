@@ -340,6 +340,9 @@ kT/C, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The model folds the .noise density of the potentiostat
 and the integrator, with the cell attached, through the CDS transfer
 ``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
+The table is the model's, fitted by ``make model`` on the schematics with the
+integrator core as its extracted layout; the ``model`` bench of the
+clean-clone CI run of 53c713f read the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +419,8 @@ Area
 
 The integrator core is drawn and measures 263.4 um by 296.0 um
 (78,005 um², ``signoff run signoff/indigo_integrator_core.toml``). The
-sequencer, placed and routed by ``make logic``, holds 184 kit cells of
+sequencer, placed and routed by the ``flow`` bench (``make logic``, on the
+same RTL as commit 53c713f), holds 184 kit cells of
 3,114 um² on a 17,689 um² die at 30% utilisation. The other blocks are not
 drawn. Their devices (w times l of every MOS, cap_cmim and rppd in the
 schematics) add up to 159,500 um², of which 144,000 um² are cap_cmim, most
