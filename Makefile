@@ -86,7 +86,7 @@ pending:
 	@cat signoff/pending
 
 # both configurations at once, the core's log printed after the channel's
-check: build test
+check: build test logic-gates
 	signoff run $(CORE_CONFIG) > build/core-signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); channel=$$?; \
 	wait $$core; core=$$?; \
@@ -104,9 +104,19 @@ logic-bench: build/tb/indigo_seq_tb.vvp build/tb/indigo_seq_reset_tb.vvp
 	grep -q '^failures = ' build/tb/indigo_seq_tb.log
 	grep -q '^reset_unknowns = ' build/tb/indigo_seq_reset_tb.log
 
+# the testbench again on the synthesised netlist, with the kit cells' Verilog models
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+logic-gates: build/gates/indigo_seq.v tb/indigo_seq_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -DFUNCTIONAL -s indigo_seq_tb -o build/tb/indigo_seq_gates_tb.vvp \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v $< tb/indigo_seq_tb.sv > build/tb/indigo_seq_gates_compile.log 2>&1 \
+	  || (cat build/tb/indigo_seq_gates_compile.log; false)
+	vvp -n build/tb/indigo_seq_gates_tb.vvp | tee build/tb/indigo_seq_gates_tb.log
+	grep -q '^failures = 0$$' build/tb/indigo_seq_gates_tb.log
+
 # the bench and reset test, then the sequencer's flow to a routed layout
-.PHONY: logic
-logic: logic-bench
+.PHONY: logic logic-gates
+logic: logic-bench logic-gates
 	signoff sim $(CONFIG) flow --corner tt
 
 build/tb/%.vvp: tb/%.sv rtl/indigo_seq.sv

@@ -360,6 +360,15 @@ The power-down bench stopped at tt and ss with the sequencer as gates.
    help. DVDD and PD are now up from the start and AVDD ramps from zero,
    the order that the datasheet asks for.
 
+The gate netlist failed one check of the sequencer testbench.
+   Run in Icarus on the synthesised netlist with the kit cells' Verilog
+   models, the testbench read a late BIAS_OK as closing the loop 5 periods
+   later, against 2 to 4. The testbench changed BIAS_OK and PD on the same
+   rising edge that samples them, so the RTL took the new value and the
+   gates the old one. Every stimulus now changes a quarter period after the
+   edge, and ``make logic-gates`` runs the testbench on the gate netlist
+   beside the RTL run. Both read no failure.
+
 Behavioural model
 -----------------
 

@@ -71,8 +71,11 @@ module indigo_seq_tb;
     end
   end
 
+  // Stimulus changes a quarter period after the edge, so that no input moves on the
+  // edge that samples it; the gate netlist and the RTL then see the same cycle.
   task automatic wait_cycles(input int count);
     repeat (count) @(posedge clk);
+    #(Period / 4);
   endtask
 
   task automatic restart(input real duty);
@@ -115,7 +118,7 @@ module indigo_seq_tb;
         bias_ok = 1'b1;
       end
     join_none
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     rise_after(BiasEn, 40, bias_cycles);
     if (bias_cycles < 2 || bias_cycles > 6) fail($sformatf("BIAS_EN after %0d periods", bias_cycles));
@@ -130,7 +133,7 @@ module indigo_seq_tb;
     // skewed duty cycle keeps the window at 16 periods
     restart(0.3);
     bias_ok = 1'b1;
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     first_windows = windows;
     wait_cycles(300);
@@ -138,7 +141,7 @@ module indigo_seq_tb;
 
     // late BIAS_OK: the count waits at tick 16
     restart(0.5);
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     wait_cycles(100);
     if (loop_closed || valid) fail("LOOP or VALID before BIAS_OK");
@@ -159,7 +162,7 @@ module indigo_seq_tb;
 
     // missing BIAS_OK
     restart(0.5);
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     wait_cycles(640);
     if (bias_en !== 1'b1) fail("BIAS_EN not raised while waiting for the bias");
@@ -168,7 +171,7 @@ module indigo_seq_tb;
     // clock stopped in each phase of a frame holds every output
     restart(0.5);
     bias_ok = 1'b1;
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     rise_after(Valid, 300, valid_cycles);
     for (int phase = 0; phase < 32; phase += 4) begin
@@ -185,7 +188,7 @@ module indigo_seq_tb;
     // over-range inside a window returns the readout to reset until RST's next opening tick
     restart(0.5);
     bias_ok = 1'b1;
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     rise_after(Valid, 300, valid_cycles);
     wait_cycles(20);
@@ -228,7 +231,7 @@ module indigo_seq_tb;
     restart(0.5);
     bias_ok = 1'b1;
     over = 1'b1;
-    @(posedge clk);
+    wait_cycles(1);
     pd = 1'b0;
     wait_cycles(40);
     if (rst !== 1'b1 || valid) fail("over-range before the first frame changed the wake-up");
