@@ -85,10 +85,12 @@ test: build/python.stamp
 pending:
 	@cat signoff/pending
 
-# both configurations at once, the core's log printed after the channel's
+# both configurations at once, the core's log printed after the channel's; the channel's
+# job count is a multiple of three, so that its three planted faults share the cores evenly
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
 check: build test logic-gates
-	signoff run $(CORE_CONFIG) > build/core-signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG); channel=$$?; \
+	signoff run $(CORE_CONFIG) -j 2 > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); channel=$$?; \
 	wait $$core; core=$$?; \
 	cat build/core-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \

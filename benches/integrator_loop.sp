@@ -46,32 +46,8 @@ cdl n we {cdl}
 * holds the reset operating point below 1 Hz while integrating, shunted by the switch in reset
 lhold we int_fb 1e9
 
-* open-loop gain across the whole output swing at ff (VREF +-0.52 V), one copy per level
-vgain avdd_gsrc 0 {vdd}
-rgain avdd_gsrc avdd_gl 1
-lgain avdd_gl avdd_g 1n
-vgref gref 0 {vref}
-vac acin 0 dc 0 ac {probe_i}
-.subckt gain_cell avdd ref acin vset=1.25
-ibias ib 0 10u
-xdut avdd 0 ref in out ref ref ref 0 avdd 0 avdd avdd 0 ib indigo_integrator_core
-lservo in servo 1e9
-cac in acin 1
-eservo servo 0 vol='v(out) - vset + 1.25'
-cload out 0 10p
-.ends gain_cell
-xg1 avdd_g gref acin gain_cell vset=0.73
-xg2 avdd_g gref acin gain_cell vset=1.0
-xg3 avdd_g gref acin gain_cell vset=1.25
-xg4 avdd_g gref acin gain_cell vset=1.5
-xg5 avdd_g gref acin gain_cell vset=1.77
-
-* The servo loops also solve with every output near -60 V, which gmin stepping found at ff
-* in reset, so each copy starts at its level.
-.nodeset v(xg1.out)=0.73 v(xg2.out)=1.0 v(xg3.out)=1.25 v(xg4.out)=1.5 v(xg5.out)=1.77
-
 .options method=gear reltol=1e-4
-.save v(int_out) v(vref) i(vprobe) v(xg1.out) v(xg2.out) v(xg3.out) v(xg4.out) v(xg5.out)
+.save v(int_out) v(vref) i(vprobe)
 
 .control
 set num_threads=1
@@ -122,16 +98,6 @@ if pm gt 360
 end
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
-
-ac lin 1 0.1 0.1
-let gains = vector(5)
-let gains[0] = vdb(xg1.out)
-let gains[1] = vdb(xg2.out)
-let gains[2] = vdb(xg3.out)
-let gains[3] = vdb(xg4.out)
-let gains[4] = vdb(xg5.out)
-let a0 = minimum(gains)
-echo "a0_db = $&a0"
 .endc
 
 .end

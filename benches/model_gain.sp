@@ -32,6 +32,13 @@ xi2 avdd ref acin integrator_cell level=1.07
 xi3 avdd ref acin integrator_cell level=1.25
 xi4 avdd ref acin integrator_cell level=1.43
 xi5 avdd ref acin integrator_cell level=1.61
+* and at both ends of the integrator's swing at ff, VREF +-0.52 V, held to no row, on a
+* supply of their own so that the fitted copies see no more drop
+vswing avdd_swing_source 0 {vdd}
+rswing avdd_swing_source avdd_swing_wire 1
+lswing avdd_swing_wire avdd_swing 1n
+xi6 avdd_swing ref acin integrator_cell level=0.73
+xi7 avdd_swing ref acin integrator_cell level=1.77
 xc1 avdd ref acin cds_cell level=0.80
 xc2 avdd ref acin cds_cell level=1.025
 xc3 avdd ref acin cds_cell level=1.25
@@ -40,6 +47,7 @@ xc5 avdd ref acin cds_cell level=1.70
 
 * the servo loops also solve with the outputs railed, so each copy starts at its level
 .nodeset v(xi1.out)=0.89 v(xi2.out)=1.07 v(xi3.out)=1.25 v(xi4.out)=1.43 v(xi5.out)=1.61
+.nodeset v(xi6.out)=0.73 v(xi7.out)=1.77
 .nodeset v(xc1.out)=0.80 v(xc2.out)=1.025 v(xc3.out)=1.25 v(xc4.out)=1.475 v(xc5.out)=1.70
 
 .options method=gear reltol=1e-4
@@ -66,5 +74,15 @@ let cds_a0_4 = abs(v(xc4.out))
 echo "cds_a0_4 = $&cds_a0_4"
 let cds_a0_5 = abs(v(xc5.out))
 echo "cds_a0_5 = $&cds_a0_5"
+let swing = vector(7)
+let swing[0] = vdb(xi1.out)
+let swing[1] = vdb(xi2.out)
+let swing[2] = vdb(xi3.out)
+let swing[3] = vdb(xi4.out)
+let swing[4] = vdb(xi5.out)
+let swing[5] = vdb(xi6.out)
+let swing[6] = vdb(xi7.out)
+let integrator_swing_a0_db = minimum(swing)
+echo "integrator_swing_a0_db = $&integrator_swing_a0_db"
 .endc
 .end

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from indigo_redox import model, rawfile  # noqa: E402
+from indigo_redox import fit, model, rawfile  # noqa: E402
 
 HOLD = 50e-9
 STOP = 1.05e-3
@@ -23,18 +23,18 @@ SIZING_BAND = (10e3, 300e3)
 
 
 def group_density(names, densities, wanted):
-    generators = model.split_generators(names)
+    generators = fit.split_generators(names)
     chosen = [index for index in generators if wanted(names[index])]
     return densities[:, chosen].sum(axis=1)
 
 
 def thermal(group):
-    return lambda name: not model.is_flicker(name) and model.side(name) == group
+    return lambda name: not fit.is_flicker(name) and fit.side(name) == group
 
 
 def referred(path, group):
     """White density at the injection point that gives the group's output noise, and its flatness."""
-    frequency, names, densities = model.read_noise(path)
+    frequency, names, densities = fit.read_noise(path)
     gain = densities[:, names.index("onoise_spectrum")] / densities[:, names.index("inoise_spectrum")]
     density = group_density(names, densities, thermal(group)) / gain
     inside = (frequency >= SIZING_BAND[0]) & (frequency <= SIZING_BAND[1])
@@ -43,7 +43,7 @@ def referred(path, group):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/noise_check.py")
-    parser.add_argument("--model-run", default="build/signoff/indigo_redox.sim.model")
+    parser.add_argument("--model-run", default="build/model")
     parser.add_argument("--folder", default="build/noise_check")
     arguments = parser.parse_args(argv)
 
@@ -60,19 +60,18 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     temperature = 27 + model.ZERO_CELSIUS
 
-    checks = model.parse_values(model.run_deck(model.CHECK_DECK, folder, header, netlist))
-    capacitors = model.Capacitors(unit=checks["cmim_unit_f"])
-    cint = capacitors.integrating
+    capacitors = fit.parse_values(fit.run_deck(fit.DECKS["capacitors"], folder, header, netlist))
+    cint = capacitors["cint_f"]
 
     # sizing from the .noise of the same circuit
-    model.run_deck("benches/noise_check_sizing.sp", folder, header, netlist)
+    fit.run_deck("benches/noise_check_sizing.sp", folder, header, netlist)
     re_density, re_flatness = referred(folder / "sizing_re.raw", "re_side")
     we_density, we_flatness = referred(folder / "sizing_we.raw", "we_side")
     resistor_density = 4 * model.BOLTZMANN * temperature * 1e3
-    model.report("re_side_nv_rthz", np.sqrt(re_density) * 1e9)
-    model.report("re_side_spread", re_flatness)
-    model.report("we_side_nv_rthz", np.sqrt(we_density) * 1e9)
-    model.report("we_side_spread", we_flatness)
+    fit.report("re_side_nv_rthz", np.sqrt(re_density) * 1e9)
+    fit.report("re_side_spread", re_flatness)
+    fit.report("we_side_nv_rthz", np.sqrt(we_density) * 1e9)
+    fit.report("we_side_spread", we_flatness)
 
     # white samples joined by straight lines have the density 2 sigma^2 T sinc^4(f T)
     sources = [
@@ -94,16 +93,16 @@ def main(argv=None):
     (folder / "noise_check_sources.sp").write_text("\n".join(lines) + "\n")
 
     # estimates for one window, from the .noise
-    frequency, names, densities = model.read_noise(folder / "sizing_re.raw")
+    frequency, names, densities = fit.read_noise(folder / "sizing_re.raw")
     everything = group_density(names, densities, lambda name: True)
-    injected = group_density(names, densities, lambda name: not model.is_flicker(name) and not name.startswith("onoise_rsupply") and "rct" not in name and "rjoin" not in name)
+    injected = group_density(names, densities, lambda name: not fit.is_flicker(name) and not name.startswith("onoise_rsupply") and "rct" not in name and "rjoin" not in name)
     estimate = np.sqrt(model.window_variance(frequency, cint**2 * everything))
     injected_estimate = np.sqrt(model.window_variance(frequency, cint**2 * injected))
-    model.report("estimate_fc_rms", estimate * 1e15)
-    model.report("injected_estimate_fc_rms", injected_estimate * 1e15)
+    fit.report("estimate_fc_rms", estimate * 1e15)
+    fit.report("injected_estimate_fc_rms", injected_estimate * 1e15)
 
     # seeded transient
-    model.run_deck("benches/noise_check.sp", folder, header, netlist)
+    fit.run_deck("benches/noise_check.sp", folder, header, netlist)
     data = rawfile.read(folder / "noise_check.raw")
     time = rawfile.column(data, "time")
     output = rawfile.column(data, "v(int_out)")
@@ -115,10 +114,10 @@ def main(argv=None):
     # the inductor's slow swing is taken out as a straight line
     trend = np.polyval(np.polyfit(starts, charge, 1), starts)
     spread = float(np.std(charge - trend, ddof=2))
-    model.report("windows", WINDOWS)
-    model.report("transient_fc_rms", spread * 1e15)
-    model.report("transient_over_estimate", spread / estimate)
-    model.report("transient_over_injected", spread / injected_estimate)
+    fit.report("windows", WINDOWS)
+    fit.report("transient_fc_rms", spread * 1e15)
+    fit.report("transient_over_estimate", spread / estimate)
+    fit.report("transient_over_injected", spread / injected_estimate)
     return 0 if abs(spread / estimate - 1) <= 0.3 else 1
 
 

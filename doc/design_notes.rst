@@ -810,6 +810,82 @@ CI still took 56 minutes with the records in their own configuration.
    time, after KLU with the step cap and the records' own configuration,
    and CI still misses the 30 minutes that it aims at.
 
+CI took 48 minutes on a slower machine.
+   ``make check`` at commit c6383f1, with the testbench change of the next
+   commit, took 2,880 s on this session's 8 cores: 2,319 s for the channel's
+   rows and 549 s for its faults, against 1,719 s and 596 s in the
+   clean-clone CI run of commit 53c713f. The same runs took about a third
+   longer, so the CI time follows the machine. Their start and end times,
+   read from the run folders, add up to 17,900 s of one core for the
+   channel's decks: 6,100 s for the twelve ripple runs, 3,000 s for the
+   channel at three corners, 2,960 s for linearity, 1,560 s for the wake-up,
+   1,020 s for channel_typ and 720 s for the 18 runs of
+   ``integrator_loop``. A ``rusage`` of 30 us of the channel deck at tt in
+   plain ngspice gave 82 s of its 99 s to loading the devices, over 9,996
+   accepted and 2,403 rejected time points, so the cost is the PSP
+   evaluation at each point. Three changes:
+
+   1. ``integrator_loop`` held five copies of the integrator core for its
+      open-loop gain over the swing, which every point of both 321-point AC
+      sweeps solved. The copies moved to the ``model`` bench's gain deck,
+      which reads the gain at 0.73 and 1.77 V on a supply of their own and
+      prints the lowest as ``integrator_swing_a0_db`` (108.69 dB at tt,
+      against 108.68 dB from the loop deck). A loop run took about 10 s
+      instead of 40 s, and the phase margin at ff, Cdl 1 nF, rst 0 read
+      77.96 deg both ways. The core's configuration runs the same deck.
+   2. The fit runs its eleven decks four at a time, the transistor
+      conversion first. At tt the ``model`` bench took 335 s, the length of
+      the conversion, and printed every figure as before.
+   3. The transistor conversion starts its +400 nA level at 49.7 us in
+      place of 59.7 us, inside the window of the first conversion after
+      VALID as before inside the second's, so each judged conversion keeps
+      its place after the corners. The record is 117.5 us instead of
+      127.5 us. It cannot start earlier, because the measurement takes the
+      record's start from the first corner of the command after VALID
+      rises, and a start at 29.7 us left one level without a judged
+      conversion. ``signoff sim signoff/indigo_redox.toml model --corner
+      tt,ss,ff`` then read model.gain_error_pct 0.212 to 0.274%, against
+      0.214 to 0.275% with the longer record.
+   4. signoff gave each of the three planted faults a third of its eight
+      jobs, two, so the noise fault ran the ``model`` bench at tt and ss
+      and then at ff, and the faults took twice the bench's time. ``make
+      check`` now runs the channel's configuration with a job count rounded
+      up to a multiple of three (nine on eight cores), and the core's, which
+      holds only short runs, with two. With nine jobs the fault ran all
+      three corners at once.
+
+Trapezoidal integration stopped the wake-up at ff.
+   40 us of the channel deck at tt took 98.6 s with ``method=trap`` against
+   140.8 s with gear, and held the same outputs within 20 uV. The wake-up
+   deck at ff then stopped with "timestep too small" at 13.07 us, as the
+   loop closed onto E = +0.5 V. Every whole-channel deck keeps gear.
+
+A ripple source without breakpoints stopped the solver.
+   The same 40 us with ripple off took 101.9 s, so the square's edges cost
+   about a third of a whole-channel run. A square of the same 1 ns edges
+   made by a B source, 15 mV tanh(106 sin(2 pi f t)), sets no breakpoints,
+   but with gear ngspice stopped at 3.17 us with "timestep too small". The
+   ripple stays a pulse source.
+
+Shorter ripple segments read a lower shift.
+   Segments of 10 us that start 0.5 us after an S2, with the clean part
+   ended on the same rule, gave each judged window 4.5 us of ripple before
+   S1 in place of 7.5 us. ``ripple`` at tt, phase 0, read 1.018 nA against
+   1.222 nA, and every one of its four segments read 0.2 to 0.37 nA lower,
+   so part of the shift builds up over microseconds. The 20 us segments
+   stay, and the change was withdrawn.
+
+An earlier first corner made the channel read its own memory.
+   With the first corner of channel, channel_typ and linearity in the gap
+   after an S2 at 44.7 us, the window after each corner began 2.5 us after
+   it, carried the cell's settling and was left out as before, but the next
+   window, now judged, carried the memory of the previous conversion from
+   it. The channel read 0.32 to 0.41 %FS against 0.016 to 0.018 %FS, and
+   channel_typ 0.313 %FS against 0.024 %FS. Every corner of the command
+   stays inside a window, so the judged conversion follows a settled one,
+   and the change was withdrawn. The miss of the memory row is what the
+   channel rows avoid this way.
+
 The step bench stopped on a too-small step at ff.
    In the clean-clone CI run of commit f785ba2, the first with KLU and the
    100 ns cap, ngspice stopped the step deck at ff 0.5 us after PD asserted,

@@ -291,7 +291,9 @@ The lesser items of the same reading are covered as follows.
    * - ``integrator_loop`` and ``cds_loop`` held CE with an ideal source
      - Both drive CE from the potentiostat with its loop closed at E = 0
    * - The integrator's A0 sweep stopped at 0.78 and 1.72 V
-     - ``integrator_loop`` now sweeps 0.73 to 1.77 V, the swing at ff
+     - The ``model`` bench's gain deck reads the integrator's gain at 0.73 and
+       1.77 V too, the swing at ff, and prints the lowest as
+       ``integrator_swing_a0_db``
    * - ``potentiostat_loop`` took only the first falling 0 dB crossing
      - ``potentiostat_loop`` judges every unity crossing and prints their
        number

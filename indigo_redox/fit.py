@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -36,7 +37,11 @@ from .model import (
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build" / "rtl" / "indigo_seq.vvp"
 
+# the transistor conversion is the longest run, so it starts first
 DECKS = {
+    "conversion": "benches/model_conversion.sp",
+    "noise": "benches/model_noise.sp",
+    "ripple": "benches/potentiostat_ripple.sp",
     "checks": "benches/model_checks.sp",
     "capacitors": "benches/model_capacitors.sp",
     "gain": "benches/model_gain.sp",
@@ -46,9 +51,8 @@ DECKS = {
     "trip": "benches/overflow_dc.sp",
     "ripple": "benches/potentiostat_ripple.sp",
     "injection": "benches/model_injection.sp",
-    "noise": "benches/model_noise.sp",
-    "conversion": "benches/model_conversion.sp",
 }
+DECK_WORKERS = 4
 
 # instance paths of the potentiostat's switches in the integrating state, on or off
 POTENTIOSTAT_SWITCHES = [
@@ -210,6 +214,7 @@ def run_deck(deck, folder, header, netlist):
     """Run a deck of the project through the header and netlist of the corner, in its own folder."""
     body = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     text = [body[0], f'.include "{header}"', f'.include "{netlist}"', *body[1:]]
+    Path(folder).mkdir(parents=True, exist_ok=True)
     target = Path(folder) / Path(deck).name
     target.write_text("\n".join(text) + "\n")
     done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, capture_output=True, text=True)
@@ -232,19 +237,28 @@ def parse_values(text):
     return found
 
 
-def values_of(deck, names, folder, header, netlist):
-    """The named figures that a deck prints, each one required and finite."""
-    found = parse_values(run_deck(DECKS[deck], folder, header, netlist))
+def run_decks(folder, header, netlist, workers=DECK_WORKERS):
+    """Every deck of the fit, each in a folder of its own, the longest first; their outputs by name.
+
+    A deck that fails stops the fit, after the decks already started have ended.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        started = {name: pool.submit(run_deck, DECKS[name], Path(folder) / name, header, netlist) for name in DECKS}
+        return {name: future.result() for name, future in started.items()}
+
+
+def values_of(outputs, deck, names):
+    """The named figures that a deck printed, each one required and finite."""
+    found = parse_values(outputs[deck])
     missing = [name for name in names if name not in found or not np.isfinite(found[name])]
     if missing:
         raise ModelError(f"{DECKS[deck]} printed no {', '.join(missing)}")
     return {name: found[name] for name in names}
 
 
-def noise_fit(folder, header, netlist, temperature, cint):
+def noise_fit(folder, netlist, cint):
     """Charge density of each group of generators at int_out, with the switch checks printed."""
-    run_deck(DECKS["noise"], folder, header, netlist)
-    frequency, names, densities = read_noise(Path(folder) / "model_noise.raw")
+    frequency, names, densities = read_noise(Path(folder) / "noise" / "model_noise.raw")
     negative = negative_generators(names, densities)
     report("negative_generators", len(negative))
     if negative:
@@ -261,15 +275,13 @@ def noise_fit(folder, header, netlist, temperature, cint):
     return frequency, groups
 
 
-def transistor_gain(folder, header, netlist):
+def transistor_gain(folder):
     """Conversion gain of the readout on transistors, from the judged conversion of each level, in V/A."""
-    if not SEQUENCER.is_file():
-        raise ModelError(f"{SEQUENCER}: no sequencer; run make build")
-    run_deck(DECKS["conversion"], folder, header, netlist)
+    folder = Path(folder) / "conversion"
     names = dict(measure.VECTORS, **CONVERSION_VECTORS)
     try:
         data, time, conversions = measure.load(
-            Path(folder) / "model_conversion.raw", names["az"], names["sh"], names["vout"], names["current"]
+            folder / "model_conversion.raw", names["az"], names["sh"], names["vout"], names["current"]
         )
         corners = measure.record_corners(data, time, names)
     except (measure.MeasurementError, rawfile.RawfileError) as error:
@@ -280,7 +292,7 @@ def transistor_gain(folder, header, netlist):
     for index, (conversion, flag) in enumerate(zip(conversions, settling)):
         kind = "settling" if flag else "judged"
         lines.append(f"conversion {index}: S1 {conversion.s1 * 1e6:.3f} us, {conversion.current * 1e9:+.2f} nA, VOUT {conversion.vout:.5f} V, {kind}")
-    (Path(folder) / "model_conversion.txt").write_text("\n".join(lines) + "\n")
+    (folder / "model_conversion.txt").write_text("\n".join(lines) + "\n")
 
     judged = [conversion for conversion, flag in zip(conversions, settling) if not flag]
     currents = np.array([conversion.current for conversion in judged])
@@ -291,20 +303,25 @@ def transistor_gain(folder, header, netlist):
 
 
 def fit(folder, header, netlist, temperature, corner):
-    checks = values_of("checks", ["rppd_ohm", "rppd_noise_v", "cmim_unit_f"], folder, header, netlist)
+    if not SEQUENCER.is_file():
+        raise ModelError(f"{SEQUENCER}: no sequencer; run make build")
+    outputs = run_decks(folder, header, netlist)
+
+    checks = values_of(outputs, "checks", ["rppd_ohm", "rppd_noise_v", "cmim_unit_f"])
     expected = np.sqrt(4 * BOLTZMANN * temperature * checks["rppd_ohm"])
     report("rppd_noise_ratio", checks["rppd_noise_v"] / expected)
 
-    capacitances = values_of("capacitors", ["cint_f", "cin_f", "cf_f", "x_total_f", "we_total_f"], folder, header, netlist)
-    gains = values_of("gain", [f"{ota}_a0_{k}" for ota in ("integrator", "cds") for k in range(1, 6)], folder, header, netlist)
-    transfer = values_of("transfer", ["transfer", "delay_s"], folder, header, netlist)
-    we = values_of("we", ["we_ohm_integrating", "we_ohm_reset"], folder, header, netlist)
-    follower = values_of("follower", ["sh_gain"], folder, header, netlist)
-    trip = values_of("trip", ["trip_high_v", "trip_low_v"], folder, header, netlist)
-    ripple = values_of("ripple", ["ce_ripple_uv", "re_ripple_uv", "we_ripple_uv", "int_out_offset_mv"], folder, header, netlist)
+    capacitances = values_of(outputs, "capacitors", ["cint_f", "cin_f", "cf_f", "x_total_f", "we_total_f"])
+    gains = values_of(outputs, "gain", [f"{ota}_a0_{k}" for ota in ("integrator", "cds") for k in range(1, 6)])
+    report("integrator_swing_a0_db", values_of(outputs, "gain", ["integrator_swing_a0_db"])["integrator_swing_a0_db"])
+    transfer = values_of(outputs, "transfer", ["transfer", "delay_s"])
+    we = values_of(outputs, "we", ["we_ohm_integrating", "we_ohm_reset"])
+    follower = values_of(outputs, "follower", ["sh_gain"])
+    trip = values_of(outputs, "trip", ["trip_high_v", "trip_low_v"])
+    ripple = values_of(outputs, "ripple", ["ce_ripple_uv", "re_ripple_uv", "we_ripple_uv", "int_out_offset_mv"])
     steps = ["rst_step_v", "park_step_v", "az_step_v", "sh_step_v", "vout_reset_v", "vout_held_v"]
-    injection = values_of("injection", steps, folder, header, netlist)
-    frequency, groups = noise_fit(folder, header, netlist, temperature, capacitances["cint_f"])
+    injection = values_of(outputs, "injection", steps)
+    frequency, groups = noise_fit(folder, netlist, capacitances["cint_f"])
 
     parameters = Parameters(
         corner=corner,
@@ -347,7 +364,7 @@ def fit(folder, header, netlist, temperature, corner):
 
     modelled = conversion_gain(parameters)
     report("model_gain_mv_per_na", modelled * 1e-9 * 1e3)
-    measured = transistor_gain(folder, header, netlist)
+    measured = transistor_gain(folder)
     report("transistor_gain_mv_per_na", measured * 1e-9 * 1e3)
     error = 100 * abs(modelled / measured - 1)
     report("gain_error_pct", error)
