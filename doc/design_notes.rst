@@ -823,7 +823,7 @@ CI took 48 minutes on a slower machine.
    ``integrator_loop``. A ``rusage`` of 30 us of the channel deck at tt in
    plain ngspice gave 82 s of its 99 s to loading the devices, over 9,996
    accepted and 2,403 rejected time points, so the cost is the PSP
-   evaluation at each point. Three changes:
+   evaluation at each point. Four changes:
 
    1. ``integrator_loop`` held five copies of the integrator core for its
       open-loop gain over the swing, which every point of both 321-point AC
