@@ -206,13 +206,13 @@ not a limit.
      - 0.7735
      - 0.7595
      - 0.7612
-     - 0.22%
+     - 0.21%
    * - ss
      - 8.939
      - 0.7033
      - 0.6900
      - 0.6919
-     - 0.28%
+     - 0.27%
    * - ff
      - 7.341
      - 0.8583
@@ -341,8 +341,8 @@ silent in transient. The model folds the .noise density of the potentiostat
 and the integrator, with the cell attached, through the CDS transfer
 ``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
 The table is the model's, fitted by ``make model`` on the schematics with the
-integrator core as its extracted layout; the ``model`` bench of the
-clean-clone CI run of 53c713f read the same figures.
+integrator core as its extracted layout, in the ``model`` bench of the
+clean-clone CI run of c34e3b1.
 
 .. list-table::
    :header-rows: 1
@@ -442,15 +442,15 @@ Sources
    * - Source
      - Run
    * - transistors
-     - the clean-clone CI run of commit 53c713f (``.ci/run``, ``signoff run
+     - the clean-clone CI run of commit c34e3b1 (``.ci/run``, ``signoff run
        signoff/indigo_redox.toml``), with the integrator core as its
        extracted layout and every other block as its schematic
    * - drawn core
      - ``signoff run signoff/indigo_integrator_core.toml`` in the same run
    * - model
-     - ``make model`` at commit a0acf3a's circuit, whose fits are committed in
-       ``indigo_redox/model_parameters.json``; the CI run's ``model`` bench
-       repeats the same fits
+     - the ``model`` bench of the same CI run, whose fits at each corner were
+       collected by ``python -m indigo_redox.fit --collect`` into
+       ``indigo_redox/model_parameters.json``, as ``make model`` does
    * - records
      - ``doc/records.md``, the records last run in the clean-clone CI run of
        commit aff21e5

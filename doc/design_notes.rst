@@ -854,6 +854,17 @@ CI took 48 minutes on a slower machine.
       holds only short runs, with two. With nine jobs the fault ran all
       three corners at once.
 
+   In the clean-clone CI run of commit c34e3b1 ``make check`` took 2,782 s
+   (46 minutes): 2,377 s for the channel's rows, 386 s for its faults
+   against 549 s, and 97 s for the core's rows against 235 s. Every figure
+   of the channel's table equalled that of the run before the changes,
+   except model.gain_error_pct, 0.274% at ss against 0.275%. The rows
+   themselves took no less time, because the twelve ripple runs, the
+   channel and the linearity at three corners fill the eight cores for most
+   of the run, and no shortening of them kept their figures (below). CI
+   still misses the 30 minutes that it aims at, after four recorded
+   changes.
+
 Trapezoidal integration stopped the wake-up at ff.
    40 us of the channel deck at tt took 98.6 s with ``method=trap`` against
    140.8 s with gear, and held the same outputs within 20 uV. The wake-up

@@ -31,7 +31,7 @@ that saw over-range and returns after two clean conversions, as at wake-up.
 
 The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 0 C with wcs passives, ff 3.6 V 85 C with bcs passives), from the
-clean-clone CI run of commit 53c713f on 2026-12-24 (`.ci/run`, which runs
+clean-clone CI run of commit c34e3b1 on 2026-12-24 (`.ci/run`, which runs
 `make check`, ended with exit 0, and both configurations ended in
 `SIGNOFF PASS`). Every analog block is transistors. The integrator core is
 its extracted layout, which Magic extracts from
@@ -56,7 +56,7 @@ circuit (`doc/records.md`).
 | AVDD current with PD asserted | 200 nA | 74.7 nA | ff | transistors |
 | active AVDD current | 1.4 mA | 1.31 mA | tt | transistors |
 | noise, 1 to 100 Hz, estimate | 150 pA rms | 131.2 pA | ff | model |
-| model's gain against the transistors' | 1 % | 0.28 % | ss | model and transistors |
+| model's gain against the transistors' | 1 % | 0.27 % | ss | model and transistors |
 | RE buffer phase margin | 50 deg | 70.9 deg | ff | transistors |
 | integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
 | CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | transistors |
@@ -144,7 +144,9 @@ bench, and draws the integrator core. `make layout` draws the core alone,
 on its extracted netlist at tt, and `make plot` redraws its image.
 `make corners` runs every row of the channel's configuration at its corners,
 and `make mismatch` the 30-sample run of the cell potential. `make logic`
-runs the sequencer testbench, the Icarus reset test and the OpenROAD flow.
+runs the sequencer testbench, the Icarus reset test and the OpenROAD flow,
+and `make logic-gates` runs the same testbench on the synthesised netlist
+with the kit cells' Verilog models, which `make check` does too.
 
 `make model` fits the behavioural model at tt, ss and ff from block runs
 and a short transistor conversion, and writes
@@ -184,13 +186,22 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 2,333 s (39 minutes) in the clean-clone CI run of commit
-53c713f on 8 cores, and the whole of `.ci/run` 2,334 s. That is within the
+`make check` took 2,782 s (46 minutes) in the clean-clone CI run of commit
+c34e3b1 on 8 cores, and the whole of `.ci/run` 2,783 s. That is within the
 120 minutes that CI allows and over the 30 minutes that it aims at. The
-channel's rows took 1,719 s and its three planted faults 596 s after them,
-most of it the noise fault, which reruns the `model` bench with its
-transistor conversion at every corner. The core's configuration ran beside
-them.
+channel's rows took 2,377 s and its three planted faults 386 s after them.
+The core's configuration ran beside them and took 97 s for its rows.
+
+On the same machine `make check` at commit c6383f1 took 2,880 s, and the
+clean-clone CI run of commit 53c713f, on the machine of that session, took
+2,333 s for the same runs, so the time follows the machine. The channel's
+decks add up to about 17,900 s of one core there, 6,100 s of it the twelve
+ripple runs, so eight cores cannot end the locked rows in 30 minutes
+without shorter benches. Two changes that shortened the ripple and the
+channel benches moved their figures and were withdrawn, and trapezoidal
+integration stopped the wake-up at ff (design notes, Benches). A machine
+with two cores would need nearly three hours, beyond the 120
+minutes that CI allows.
 
 The long records run outside CI (`make records`). The triangle record of
 channel_typ is one period at 5 kHz, 20 conversions, and the power-down
