@@ -340,9 +340,9 @@ kT/C, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The model folds the .noise density of the potentiostat
 and the integrator, with the cell attached, through the CDS transfer
 ``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
-The table is the model's, fitted by ``make model`` on the schematics with the
-integrator core as its extracted layout, in the ``model`` bench of the
-clean-clone CI run of c34e3b1.
+The table is the model's, fitted by the ``model`` bench of the clean-clone
+CI run of c34e3b1 on the schematics, with the integrator core as its
+extracted layout.
 
 .. list-table::
    :header-rows: 1
