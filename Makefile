@@ -16,12 +16,12 @@ build/python.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-input -r requirements.txt
 	touch $@
 
-$(SEQUENCER): rtl/indigo_seq.sv rtl/indigo_seq_cosim.sv
+$(SEQUENCER): rtl/indigo_seq_timing.sv rtl/indigo_seq.sv rtl/indigo_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s indigo_seq_cosim -o $@ $^
 
 # the flow's own synthesis step, then its netlist as kit cells for the power-down bench
-build/gates/indigo_seq.v: rtl/indigo_seq.sv flow/config.mk flow/indigo_seq.sdc
+build/gates/indigo_seq.v: rtl/indigo_seq_timing.sv rtl/indigo_seq.sv flow/config.mk flow/indigo_seq.sdc
 	rm -rf build/gates/synth
 	mkdir -p build/gates
 	$(MAKE) -s -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/gates/synth) synth > build/gates/synth.log 2>&1 || (tail -20 build/gates/synth.log; false)
@@ -108,10 +108,10 @@ logic-bench: build/tb/indigo_seq_tb.vvp build/tb/indigo_seq_reset_tb.vvp
 
 # the testbench again on the synthesised netlist, with the kit cells' Verilog models
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-logic-gates: build/gates/indigo_seq.v tb/indigo_seq_tb.sv
+logic-gates: build/gates/indigo_seq.v rtl/indigo_seq_timing.sv tb/indigo_seq_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -DFUNCTIONAL -s indigo_seq_tb -o build/tb/indigo_seq_gates_tb.vvp \
-	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v $< tb/indigo_seq_tb.sv > build/tb/indigo_seq_gates_compile.log 2>&1 \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v rtl/indigo_seq_timing.sv $< tb/indigo_seq_tb.sv > build/tb/indigo_seq_gates_compile.log 2>&1 \
 	  || (cat build/tb/indigo_seq_gates_compile.log; false)
 	vvp -n build/tb/indigo_seq_gates_tb.vvp | tee build/tb/indigo_seq_gates_tb.log
 	grep -q '^failures = 0$$' build/tb/indigo_seq_gates_tb.log
@@ -121,6 +121,6 @@ logic-gates: build/gates/indigo_seq.v tb/indigo_seq_tb.sv
 logic: logic-bench logic-gates
 	signoff sim $(CONFIG) flow --corner tt
 
-build/tb/%.vvp: tb/%.sv rtl/indigo_seq.sv
+build/tb/%.vvp: tb/%.sv rtl/indigo_seq_timing.sv rtl/indigo_seq.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s $* -o $@ rtl/indigo_seq.sv $<
+	iverilog -g2012 -Wall -s $* -o $@ rtl/indigo_seq_timing.sv rtl/indigo_seq.sv $<

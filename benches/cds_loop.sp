@@ -34,8 +34,9 @@ xaz_shifter dvdd avdd 0 az_in az azb indigo_level_shifter
 xsh_shifter dvdd avdd 0 sh_in sh shb indigo_level_shifter
 xcore avdd 0 vref we int_out int_out x cds_out rst rstb park parkb az azb ib_core indigo_integrator_core
 xcds avdd 0 vref x amp_out ib_cds indigo_cds_ota
-xhold avdd 0 cds_out vout sh shb ib_sh indigo_sample_hold
+xhold avdd 0 cds_out vout sh shb ib_sh vref vout_ref indigo_sample_hold
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 xw_cds_out cds_out 0 cparasitic c=30f
 xw_rst rst 0 cparasitic c=20f
 xw_rstb rstb 0 cparasitic c=20f

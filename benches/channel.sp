@@ -40,10 +40,11 @@ vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25
 + {record_start+5*level} 1.25)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 xcell ce re we_cell randles_cell cdl={cdl}
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica cdl={cdl}
 * a second replica on the pins, for comparison only
@@ -56,8 +57,8 @@ xreplica_pins vsrc vref randles_replica cdl={cdl}
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 tran 20n 269.5u 0 100n
-write channel.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+write channel.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -31,10 +31,11 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+50u} 1.27 {record_start+150u} 1.23 {record_start+200u} 1.25)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
@@ -47,8 +48,8 @@ xreplica_pins vsrc vref randles_replica
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 tran 20n 272.5u 0 100n
-write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+write channel_typ.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

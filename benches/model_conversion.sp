@@ -34,13 +34,14 @@ bcounter ce 0 v=2*v(vref_source)-v(vsrc_source)
 vce_sense ce ce_cell 0
 
 xcontrol avdd dvdd 0 clk pd valid loop_d rst_d park_d az_d sh_d
-+ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh bias_en bias_enb over indigo_control
++ ib_ctrl ib_re ib_vsrc ib_int ib_cds ib_sh bias_en bias_enb over vref indigo_control
 xreadout avdd 0 dvdd vref we vout rst_d park_d az_d sh_d ib_int ib_cds ib_sh
-+ bias_en bias_enb over indigo_readout
++ bias_en bias_enb over vout_ref indigo_readout
 xw_we we 0 cparasitic c=100f
 vwe_sense we we_cell 0
 xcell ce_cell ce_cell we_cell randles_cell cdl=1n
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
@@ -58,8 +59,8 @@ xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 tran 20n 117.5u 0 100n
-write model_conversion.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+write model_conversion.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

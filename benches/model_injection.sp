@@ -29,8 +29,9 @@ xsh_shifter dvdd avdd 0 sh_in sh shb indigo_level_shifter
 * readout chain, cell at rest with ce on vref
 xcore avdd 0 vref we int_out int_out x cds_out rst rstb park parkb az azb ib_int indigo_integrator_core
 xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
-xhold avdd 0 cds_out vout sh shb ib_sh indigo_sample_hold
+xhold avdd 0 cds_out vout sh shb ib_sh vref vout_ref indigo_sample_hold
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 xcell vref vref we randles_cell cdl=1n
 .include benches/randles.sp
 

@@ -27,8 +27,9 @@ xcore avdd 0 vref we int_out int_out x cds_out rst rstb park parkb az azb ib_int
 * Cf alone has no dc path with az open, so the inductor gives the reset operating point.
 lhold x cds_out 1e9
 xcds avdd 0 vref x cds_out ib_cds indigo_cds_ota
-xhold avdd 0 cds_out vout sh shb ib_sh indigo_sample_hold
+xhold avdd 0 cds_out vout sh shb ib_sh vref vout_ref indigo_sample_hold
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 
 .options rshunt=1e12
 .control

@@ -27,9 +27,10 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 xcell ce re we randles_cell cdl=1n
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint

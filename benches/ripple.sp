@@ -44,10 +44,11 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+clean+4*segment+20u} {1.25+0.1e3*(clean+4*segment+20u)})
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 * a second replica on the pins, for comparison only
@@ -60,8 +61,8 @@ xreplica_pins vsrc vref randles_replica
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+save v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 tran 20n 180u 0 100n
-write ripple.raw v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
+write ripple.raw v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

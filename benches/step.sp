@@ -34,10 +34,11 @@ vvsrc vsrc_source 0 pwl(0 0 0.5u 0.75 {rise_start} 0.75 {rise_start+edge} 1.75 {
 + {pd_start+1u} 0.75 {pd_start+2u} 1.75)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 xcell ce re we_cell randles_cell cdl=1n
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design
@@ -48,8 +49,8 @@ xreplica vsrc_source vref_source randles_replica
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(pd) v(valid) v(vout) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
+save v(pd) v(valid) v(vout) v(vout_ref) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
 tran 20n 317u
-write step.raw v(pd) v(valid) v(vout) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
+write step.raw v(pd) v(valid) v(vout) v(vout_ref) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
 .endc
 .end

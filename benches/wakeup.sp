@@ -29,7 +29,7 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.75 81u 1.75 82u 0.75)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 * the electrode, whose double layer is shorted while PD is asserted, so both wake-ups start from rest
 rjoin ce re 1m
@@ -40,6 +40,7 @@ srest double_layer we_cell rest 0 rest_switch
 vrest rest 0 pwl(0 0 81u 0 81.01u 1 89u 1 89.01u 0)
 .model rest_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 cvout vout 0 5p
+cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 
@@ -50,8 +51,8 @@ xreplica vsrc_source vref_source randles_replica
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(pd) v(valid) v(vout) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
+save v(pd) v(valid) v(vout) v(vout_ref) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
 tran 20n 170u 0 100n
-write wakeup.raw v(pd) v(valid) v(vout) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
+write wakeup.raw v(pd) v(valid) v(vout) v(vout_ref) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
 .endc
 .end

@@ -1,4 +1,4 @@
-indigo-redox wake-up as AVDD ramps over 1 ms with PD low at E = +0.5 V, then from PD release at E = -0.5 V
+indigo-redox wake-up as AVDD ramps with PD low at E = +0.5 V, then from PD release at E = -0.5 V
 .include spice/indigo_redox.sp
 .include spice/indigo_control.sp
 .include spice/indigo_potentiostat.sp
@@ -29,7 +29,7 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.75 {ramp+81u} 1.75 {ramp+82u} 0.75)
 rvsrc vsrc_source vsrc 1k
 
-xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid indigo_redox
+xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
 vwe_sense we we_cell 0
 
 * electrode, its double layer shorted while PD is asserted
@@ -41,17 +41,20 @@ srest double_layer we_cell rest 0 rest_switch
 vrest rest 0 pwl(0 0 {ramp+81u} 0 {ramp+81.01u} 1 {ramp+89u} 1 {ramp+89.01u} 0)
 .model rest_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15
 cvout vout 0 5p
-xreplica vsrc vref randles_replica
+cvout_ref vout_ref 0 5p
+* the replica takes its command from the sources, as the user gives it
+xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
 .options method=gear reltol=1e-3 klu
+.tran 20n {ramp+170u} 0 100n
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
-save v(avdd) v(pd) v(valid) v(vout) v(xdut.xcontrol.bias_ok) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
-tran 20n 1170u 0 100n
-write wakeup_ramp.raw v(avdd) v(pd) v(valid) v(vout) v(xdut.xcontrol.bias_ok) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
+save v(avdd) v(pd) v(valid) v(vout) v(vout_ref) v(xdut.xcontrol.bias_ok) v(xdut.xcontrol.avdd_ok) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
+run
+write wakeup_ramp.raw v(avdd) v(pd) v(valid) v(vout) v(vout_ref) v(xdut.xcontrol.bias_ok) v(xdut.xcontrol.avdd_ok) v(xdut.xreadout.az) v(xdut.xreadout.sh) i(v.xreplica.vreplica)
 .endc
 .end

@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/indigo_seq.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/indigo_seq_timing.sv $(FLOW_DIR)/../rtl/indigo_seq.sv
 export SDC_FILE = $(FLOW_DIR)/indigo_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -49,7 +49,6 @@ DECKS = {
     "we": "benches/model_we.sp",
     "follower": "benches/sample_hold_dc.sp",
     "trip": "benches/overflow_dc.sp",
-    "ripple": "benches/potentiostat_ripple.sp",
     "injection": "benches/model_injection.sp",
 }
 DECK_WORKERS = 4

@@ -1,21 +1,22 @@
 `timescale 1ns / 1ps
 
 module indigo_seq #(
-    parameter int BiasTick = 2,
-    parameter int LoopTick = 16,
-    parameter int SettleTicks = 48,
-    parameter int FrameTicks = 32,
-    parameter int ParkTick = 1,
-    parameter int ResetTick = 2,
-    parameter int ResetOpenTick = 8,
-    parameter int UnparkTick = 9,
-    parameter int SampleTick = 16,
-    parameter int TrackTick = 26,
-    parameter int WarmFrames = 2
+    parameter int BiasTick = indigo_seq_timing::BiasTick,
+    parameter int LoopTick = indigo_seq_timing::LoopTick,
+    parameter int SettleTicks = indigo_seq_timing::SettleTicks,
+    parameter int FrameTicks = indigo_seq_timing::FrameTicks,
+    parameter int ParkTick = indigo_seq_timing::ParkTick,
+    parameter int ResetTick = indigo_seq_timing::ResetTick,
+    parameter int ResetOpenTick = indigo_seq_timing::ResetOpenTick,
+    parameter int UnparkTick = indigo_seq_timing::UnparkTick,
+    parameter int SampleTick = indigo_seq_timing::SampleTick,
+    parameter int TrackTick = indigo_seq_timing::TrackTick,
+    parameter int WarmFrames = indigo_seq_timing::WarmFrames
 ) (
     input  logic clk,
     input  logic pd,
     input  logic bias_ok,
+    input  logic avdd_ok,
     input  logic over,
     output logic bias_en,
     output logic loop_closed,
@@ -31,29 +32,32 @@ module indigo_seq #(
   localparam int TickWidth = $clog2(FrameTicks);
   localparam int FrameWidth = $clog2(WarmFrames + 1);
 
-  // pd release, bias_ok and over synchronisers
+  // pd release, bias_ok, avdd_ok and over synchronisers
   logic [1:0] release_sync;
   logic [1:0] bias_ok_sync;
+  logic [1:0] avdd_ok_sync;
   logic [1:0] over_sync;
   logic       enabled;
-  logic       bias_ready;
+  logic       supplies_ready;
   logic       over_seen;
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       release_sync <= 2'b00;
       bias_ok_sync <= 2'b00;
+      avdd_ok_sync <= 2'b00;
       over_sync    <= 2'b00;
     end else begin
       release_sync <= {release_sync[0], 1'b1};
       bias_ok_sync <= {bias_ok_sync[0], bias_ok};
+      avdd_ok_sync <= {avdd_ok_sync[0], avdd_ok};
       over_sync    <= {over_sync[0], over};
     end
   end
 
-  assign enabled    = release_sync[1];
-  assign bias_ready = bias_ok_sync[1];
-  assign over_seen  = over_sync[1];
+  assign enabled        = release_sync[1];
+  assign supplies_ready = bias_ok_sync[1] && avdd_ok_sync[1];
+  assign over_seen      = over_sync[1];
 
   // wake-up and frame counters
   logic [ WakeWidth-1:0] wake_count;
@@ -62,12 +66,13 @@ module indigo_seq #(
   logic                  converting;
   logic [ TickWidth-1:0] tick;
   logic [FrameWidth-1:0] frames;
-  logic                  bias_lost;
+  logic                  supply_lost;
   logic                  overflow;
   logic                  overflow_reset;
 
-  // a loss of bias_ok once the loop is closed restarts the whole sequence
-  assign bias_lost = running && !bias_ready;
+  // A loss of bias_ok or avdd_ok once the loop is closed opens it again and
+  // returns to the wait at LoopTick, with the bias left on.
+  assign supply_lost = running && !supplies_ready;
 
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
@@ -79,7 +84,7 @@ module indigo_seq #(
       frames       <= '0;
       overflow     <= 1'b0;
       overflow_reset <= 1'b0;
-    end else if (!enabled || bias_lost) begin
+    end else if (!enabled) begin
       wake_count   <= '0;
       running      <= 1'b0;
       settle_count <= '0;
@@ -88,11 +93,19 @@ module indigo_seq #(
       frames       <= '0;
       overflow     <= 1'b0;
       overflow_reset <= 1'b0;
+    end else if (supply_lost) begin
+      running      <= 1'b0;
+      settle_count <= '0;
+      converting   <= 1'b0;
+      tick         <= '0;
+      frames       <= '0;
+      overflow     <= 1'b0;
+      overflow_reset <= 1'b0;
     end else if (!running) begin
-      // the count stops at LoopTick until the bias is ready
+      // the count stops at LoopTick until bias_ok and avdd_ok are both high
       if (wake_count < WakeWidth'(LoopTick)) begin
         wake_count <= wake_count + 1'b1;
-      end else if (bias_ready) begin
+      end else if (supplies_ready) begin
         running <= 1'b1;
       end
     end else if (!converting) begin
@@ -167,8 +180,8 @@ module indigo_seq #(
         next_rst = 1'b1;
       end
     end
-    if (bias_lost) begin
-      next_bias_en = 1'b0;
+    if (supply_lost) begin
+      next_bias_en = 1'b1;
       next_loop    = 1'b0;
       next_rst     = 1'b0;
       next_park    = 1'b0;

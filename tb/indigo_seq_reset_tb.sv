@@ -5,6 +5,7 @@ module indigo_seq_reset_tb;
   logic clk = 1'b0;
   logic pd = 1'bx;
   logic bias_ok = 1'bx;
+  logic avdd_ok = 1'bx;
   logic over = 1'bx;
   logic [6:0] outputs;
   int unknowns = 0;
@@ -14,6 +15,7 @@ module indigo_seq_reset_tb;
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .avdd_ok(avdd_ok),
       .over(over),
       .bias_en(outputs[0]),
       .loop_closed(outputs[1]),
@@ -43,8 +45,9 @@ module indigo_seq_reset_tb;
     repeat (4) @(posedge clk);
     check("with PD held");
 
-    // bias_ok unknown while PD is held must not leak out
+    // bias_ok and avdd_ok unknown while PD is held must not leak out
     bias_ok = 1'b0;
+    avdd_ok = 1'b0;
     over = 1'b0;
     @(posedge clk);
     pd = 1'b0;
@@ -52,6 +55,7 @@ module indigo_seq_reset_tb;
       @(posedge clk);
       #1;
       if (cycle == 50) bias_ok = 1'b1;
+      if (cycle == 60) avdd_ok = 1'b1;
       check($sformatf("at cycle %0d after release", cycle));
     end
     $display("reset_checks = %0d", checks);

@@ -2,11 +2,14 @@
 
 module indigo_seq_tb;
 
+  import indigo_seq_timing::*;
+
   localparam real Period = 312.5;
 
   logic clk = 1'b0;
   logic pd = 1'b1;
   logic bias_ok = 1'b0;
+  logic avdd_ok = 1'b0;
   logic over = 1'b0;
   logic bias_en, loop_closed, rst, park, az, sh, valid;
   real  high_fraction = 0.5;
@@ -19,6 +22,7 @@ module indigo_seq_tb;
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .avdd_ok(avdd_ok),
       .over(over),
       .bias_en(bias_en),
       .loop_closed(loop_closed),
@@ -81,6 +85,7 @@ module indigo_seq_tb;
   task automatic restart(input real duty);
     pd = 1'b1;
     bias_ok = 1'b0;
+    avdd_ok = 1'b0;
     over = 1'b0;
     high_fraction = duty;
     s1_cycle = -1;
@@ -109,68 +114,147 @@ module indigo_seq_tb;
 
   int loop_cycles, valid_cycles, bias_cycles, first_windows;
 
+  // Outputs expected k periods after LOOP rose, from the timing package:
+  // the settling ticks in reset, then frames whose first two ticks keep the reset.
+  function automatic logic [6:0] expected(input int k);
+    int frame, tick;
+    logic head;
+    if (k < SettleTicks) return 7'b0011111;
+    frame = (k - SettleTicks) / FrameTicks;
+    tick = (k - SettleTicks) % FrameTicks;
+    head = frame == 0 && tick < ResetTick;
+    return {frame >= WarmFrames && tick < TrackTick,
+            tick >= TrackTick,
+            head || (tick >= ParkTick && tick < SampleTick),
+            head || (tick >= ParkTick && tick < UnparkTick),
+            head || (tick >= ResetTick && tick < ResetOpenTick),
+            2'b11};
+  endfunction
+
+  // compares every output with the expected sequence on each of count periods
+  task automatic follow_sequence(input int count, input string name);
+    int mismatches;
+    mismatches = 0;
+    for (int k = 0; k < count; k++) begin
+      if (outputs !== expected(k)) begin
+        if (mismatches < 4) fail($sformatf("%s: period %0d after LOOP, outputs %b, expected %b", name, k, outputs, expected(k)));
+        mismatches++;
+      end
+      @(posedge clk);
+      #1;
+    end
+  endtask
+
+  // the outputs while the sequence waits for the supplies: only BIAS_EN is high
+  task automatic hold_waiting(input int count, input string name);
+    for (int k = 0; k < count; k++) begin
+      @(posedge clk);
+      #1;
+      if (outputs !== 7'b0000001) begin
+        fail($sformatf("%s: outputs %b while waiting, 0000001 expected", name, outputs));
+        return;
+      end
+    end
+  endtask
+
+  // a supply flag that falls while converting: within three periods the loop and every
+  // switch open and VALID clears with BIAS_EN held, then the wake-up runs again
+  task automatic lose_flag(input bit which, input string name);
+    int cycles;
+    wait_cycles(37);
+    if (which) avdd_ok = 1'b0;
+    else bias_ok = 1'b0;
+    for (int k = 0; k < 3; k++) begin
+      @(posedge clk);
+      #1;
+      if (!bias_en) fail($sformatf("%s: BIAS_EN fell", name));
+    end
+    if (outputs !== 7'b0000001) fail($sformatf("%s: outputs %b three periods after the loss", name, outputs));
+    hold_waiting(40, name);
+    #(Period / 4);
+    if (which) avdd_ok = 1'b1;
+    else bias_ok = 1'b1;
+    rise_after(Loop, 5, cycles);
+    if (cycles < 2 || cycles > 4) fail($sformatf("%s: LOOP %0d periods after the flag returned", name, cycles));
+    #1;
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
+  endtask
+
   initial begin
-    // normal wake-up, bias ready early, 50% duty
+    // normal wake-up, supplies ready early, 50% duty
     restart(0.5);
     fork
       begin
         #(3000);
         bias_ok = 1'b1;
+        avdd_ok = 1'b1;
       end
     join_none
     wait_cycles(1);
     pd = 1'b0;
     rise_after(BiasEn, 40, bias_cycles);
-    if (bias_cycles < 2 || bias_cycles > 6) fail($sformatf("BIAS_EN after %0d periods", bias_cycles));
+    if (bias_cycles < BiasTick || bias_cycles > BiasTick + 4) fail($sformatf("BIAS_EN after %0d periods", bias_cycles));
     rise_after(Loop, 40, loop_cycles);
     if (loop_cycles < 0) fail("LOOP never closed");
-    rise_after(Valid, 200, valid_cycles);
-    if (valid_cycles != 112 && valid_cycles != 113) fail($sformatf("VALID %0d periods after LOOP, 112 expected", valid_cycles));
+    #1;
     first_windows = windows;
-    if (first_windows != 2) fail($sformatf("VALID after %0d CDS pairs, 2 expected", first_windows));
-    wait_cycles(200);
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "normal wake-up");
+    if (windows - first_windows != WarmFrames + 2) fail($sformatf("%0d CDS pairs in the checked frames", windows - first_windows));
+    wait_cycles(100);
 
-    // skewed duty cycle keeps the window at 16 periods
+    // skewed duty cycle keeps the window at SampleTick to FrameTicks periods
     restart(0.3);
     bias_ok = 1'b1;
+    avdd_ok = 1'b1;
     wait_cycles(1);
     pd = 1'b0;
     first_windows = windows;
     wait_cycles(300);
     if (windows < first_windows + 4) fail("no conversions at 30% duty");
 
-    // late BIAS_OK: the count waits at tick 16
+    // late BIAS_OK: BIAS_EN rises on time, the count waits at LoopTick
     restart(0.5);
+    avdd_ok = 1'b1;
     wait_cycles(1);
     pd = 1'b0;
-    wait_cycles(100);
-    if (loop_closed || valid) fail("LOOP or VALID before BIAS_OK");
+    wait_cycles(LoopTick + 4);
+    hold_waiting(80, "late BIAS_OK");
     bias_ok = 1'b1;
     rise_after(Loop, 10, loop_cycles);
     if (loop_cycles < 2 || loop_cycles > 4) fail($sformatf("LOOP %0d periods after a late BIAS_OK", loop_cycles));
-    rise_after(Valid, 200, valid_cycles);
-    if (valid_cycles != 112 && valid_cycles != 113) fail($sformatf("VALID %0d periods after a late LOOP", valid_cycles));
+    #1;
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "late BIAS_OK");
 
-    // BIAS_OK lost while converting clears the sequence
-    wait_cycles(37);
-    bias_ok = 1'b0;
-    wait_cycles(4);
-    if (loop_closed || valid || rst || az || sh || park) fail("sequence not cleared by a loss of BIAS_OK");
+    // BIAS_OK lost while converting
+    lose_flag(1'b0, "BIAS_OK lost");
+
+    // late AVDD_OK
+    restart(0.5);
     bias_ok = 1'b1;
-    rise_after(Valid, 300, valid_cycles);
-    if (valid_cycles < 0) fail("no restart after BIAS_OK returned");
+    wait_cycles(1);
+    pd = 1'b0;
+    wait_cycles(LoopTick + 4);
+    hold_waiting(80, "late AVDD_OK");
+    avdd_ok = 1'b1;
+    rise_after(Loop, 10, loop_cycles);
+    if (loop_cycles < 2 || loop_cycles > 4) fail($sformatf("LOOP %0d periods after a late AVDD_OK", loop_cycles));
+    #1;
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "late AVDD_OK");
 
-    // missing BIAS_OK
+    // AVDD_OK lost while converting
+    lose_flag(1'b1, "AVDD_OK lost");
+
+    // neither flag: BIAS_EN alone, for a long wait
     restart(0.5);
     wait_cycles(1);
     pd = 1'b0;
-    wait_cycles(640);
-    if (bias_en !== 1'b1) fail("BIAS_EN not raised while waiting for the bias");
-    if (loop_closed || valid) fail("LOOP or VALID without BIAS_OK");
+    wait_cycles(LoopTick + 4);
+    hold_waiting(600, "no BIAS_OK or AVDD_OK");
 
     // clock stopped in each phase of a frame holds every output
     restart(0.5);
     bias_ok = 1'b1;
+    avdd_ok = 1'b1;
     wait_cycles(1);
     pd = 1'b0;
     rise_after(Valid, 300, valid_cycles);
@@ -188,6 +272,7 @@ module indigo_seq_tb;
     // over-range inside a window returns the readout to reset until RST's next opening tick
     restart(0.5);
     bias_ok = 1'b1;
+    avdd_ok = 1'b1;
     wait_cycles(1);
     pd = 1'b0;
     rise_after(Valid, 300, valid_cycles);
@@ -230,6 +315,7 @@ module indigo_seq_tb;
     // over-range before the loop closes is ignored
     restart(0.5);
     bias_ok = 1'b1;
+    avdd_ok = 1'b1;
     over = 1'b1;
     wait_cycles(1);
     pd = 1'b0;
