@@ -299,3 +299,184 @@ The lesser items of the same reading are covered as follows.
        number
    * - The BIAS_OK margin was printed and held to nothing
      - Row ``bias_ok_margin`` on ``bias_startup`` at every corner
+
+Review of the third landing
+---------------------------
+
+The third landing was read again with whole-channel runs of the states
+around a conversion. M1, M7 and M8 concern the conversion timing, which
+gapless integration changes, so their fixes are part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - RST closes two ticks after S2, so the integrator ramps 26 ticks, not
+       the 24 that the model used. At ff the full-scale excursion left 69 mV
+       of margin to the over-range trip, with no mismatch run, and an
+       over-range seen between S2 and RST restarted the warm-up for a clean
+       conversion.
+     - serious
+     - Part of gapless integration, which changes the ramp and the
+       over-range rule.
+     - Gapless integration: the logic bench with over-range in the gap and
+       in the ramp, ``overflow_dc`` with 30 mismatch samples and a margin
+       row, and the model's ramp taken from the timing package.
+   * - M2
+     - A lost DVDD drove both level-shifter outputs low, which turned on
+       the PMOS half of every transmission gate, kept CE driven and drew
+       0.73 mA from AVDD.
+     - serious
+     - Each shifter drives out low and outb high when DVDD is absent, so
+       every switch opens and CE is high impedance.
+     - ``level_shifter`` rows on both outputs after a DVDD loss and after
+       an AVDD ramp with DVDD absent, at every corner and AVDD 3.0 and
+       3.6 V; the ss, 3.6 V, 0 C crossing in ``doc/crossings.rst``;
+       ``dvdd_absent`` at every corner and ``dvdd_loss`` at tt.
+   * - M3
+     - VOUT at zero current is VREF plus the CDS offset plus a PMOS Vsg,
+       which spreads by about 250 nA over the corners and drifts by 1 to
+       2 mV/K.
+     - serious
+     - A VOUT_REF pin from a replica of the hold follower at the same
+       current density, with its gate on the CDS reference. The result is
+       VOUT - VOUT_REF in every bench and in the measurement.
+     - Row ``zero_drift`` at every corner (the readout at zero current at
+       0 and 85 C, at most 2 nA of input); ``sample_hold_dc`` prints the
+       pair's offset and its drift, with 30 mismatch samples at tt.
+   * - M4
+     - Records run outside CI kept their figures in the docs after the
+       circuit changed.
+     - moderate
+     - ``make records`` writes a digest of the sources of each record, and
+       ``make check`` names every record whose sources have changed as
+       stale beside the pending list.
+     - ``tests/test_records.py`` edits a netlist in a copy and sees the
+       record named stale.
+   * - M5
+     - With PD low through a 1 ms AVDD ramp the first VALID came at AVDD
+       2.60 V, 25.4 %FS from the settled output, because BIAS_OK trips on
+       three stacked Vgs.
+     - serious
+     - The supply monitor ``indigo_supply_monitor`` compares a divider of
+       AVDD with VREF. The sequencer closes the loop only once its AVDD_OK
+       and BIAS_OK are both high.
+     - ``supply_monitor`` rows at every corner, with 30 mismatch samples
+       and the crossings; ``wakeup_ramp`` with a 100 us ramp at tt in CI;
+       the 1 ms and 10 ms ramps in ``make records``.
+   * - M6
+     - Windows that missed a level were dropped silently, so a row could
+       pass with no full-scale conversion judged.
+     - moderate
+     - The measurement prints the windows judged and dropped with each
+       reason, and fails when a level has none judged or the judged span is
+       under 95% of full scale.
+     - ``tests/test_measure.py``: a record with a level missing fails, and
+       a record with dropped windows prints their count.
+   * - M7
+     - VALID rose a few ns before SH opened and about 100 ns before VOUT
+       settled into 5 pF.
+     - moderate
+     - Part of gapless integration, whose timing moves VALID one tick after
+       SH opens.
+     - Gapless integration: the logic bench and the channel's VOUT at each
+       VALID rise.
+   * - M8
+     - The model's memory and ripple terms read about half of the
+       transistors' figures.
+     - moderate
+     - Part of gapless integration, which replaces both terms.
+     - Gapless integration: the ``model`` bench prints each term beside the
+       transistors' figure.
+   * - M9
+     - The datasheet's wake-up table gave ticks that the RTL does not use,
+       the PD current at DVDD 1.08 V was never run, three model terms were
+       wrong (sh_charge, the WE node capacitance, ktc_currents) and a
+       testbench comment gave the wrong tick.
+     - minor
+     - Each was corrected. The wake-up table comes from the ticks that the
+       logic bench prints.
+     - ``powerdown`` at ss runs with DVDD at 1.08 V; unit tests for the
+       three model terms in ``tests/test_model.py``; the logic bench.
+
+Review of gapless integration
+-----------------------------
+
+The plan for gapless integration was read before its design. G4 and G6
+concern the safe states and the sequencer's hold, which this landing
+builds; the others belong to gapless integration and name it as their
+place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Parking Cin on VREF puts 0.84 pC a conversion through the pin's
+       1 kOhm, and the integrator carries it to WE, 7 to 9% FS of memory.
+     - serious
+     - Only gates load VREF. The idle array is emptied across its plates,
+       Cin parks on the CDS output and an on-chip VREF follower takes any
+       other switched charge.
+     - Gapless integration: memory at every corner with 1 kOhm on VREF,
+       and the VREF pin current over a conversion.
+   * - G2
+     - The output node's charge shares into WE through the incoming array
+       and returns with 1.7 us, 0.5 to 2% of memory.
+     - serious
+     - A three-step changeover from a local non-overlap driver.
+     - Gapless integration: memory at every corner and a transient of the
+       changeover's WE excursion and charge through Rs.
+   * - G3
+     - Two ticks of auto-zero left 2.2% of the CDS kick at S1.
+     - serious
+     - S1 at tick 4 and a 28-tick window.
+     - Gapless integration: ``cds_loop`` settling from the full-scale kick
+       within the AZ time at every corner, and the memory row.
+   * - G4
+     - BIAS_OK and AVDD_OK held the PD state while BIAS_EN was itself a
+       sequencer step, so the bias never started.
+     - serious
+     - BIAS_EN rises at tick 2 whatever the inputs. The loop closes only
+       once both flags are high, and a fall of either returns the sequence
+       to its wait with the bias on.
+     - Logic bench cases with BIAS_OK late, AVDD_OK late and each falling
+       while converting, checked tick by tick; ``wakeup`` at every corner
+       and ``wakeup_ramp`` at tt.
+   * - G5
+     - An over-range after S2 was ignored for ever in the gapless timing,
+       and VALID rose on a railed sample.
+     - serious
+     - An over-range is ignored only during the changeover.
+     - Gapless integration: ``step`` with the command step at tick 0.5 and
+       at tick 31, and a logic bench case.
+   * - G6
+     - With out low on every shifter, an active-high PD through a shifter
+       reads as released, so about 1.2 mA flows with DVDD absent.
+     - moderate
+     - Every shifted signal is an active-high enable, so out low is off,
+       the bias and the supply monitor included.
+     - ``dvdd_absent`` at every corner, AVDD current against the 200 nA
+       limit with ff, 3.6 V and 85 C among them.
+   * - G7
+     - The block table summed to 1.235 mA, not 1.21 mA.
+     - minor
+     - The budget was restated from the table.
+     - Gapless integration: the ``active_current`` row.
+   * - G8
+     - The gap-noise weight was a fifth where a third to a half is right.
+     - minor
+     - The model computes the weight from the simulated spectrum.
+     - Gapless integration: the model's noise against the ``.noise``
+       estimate.

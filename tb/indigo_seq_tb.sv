@@ -114,6 +114,16 @@ module indigo_seq_tb;
 
   int loop_cycles, valid_cycles, bias_cycles, first_windows;
 
+  // first rise of each output in periods from the release of PD, printed for the datasheet
+  int release_cycle = -1;
+  int first_rise[7] = '{-1, -1, -1, -1, -1, -1, -1};
+  always @(posedge clk) begin
+    #1;
+    if (release_cycle >= 0)
+      for (int index = 0; index < 7; index++)
+        if (outputs[index] && first_rise[index] < 0) first_rise[index] = cycle - release_cycle;
+  end
+
   // Outputs expected k periods after LOOP rose, from the timing package:
   // the settling ticks in reset, then frames whose first two ticks keep the reset.
   function automatic logic [6:0] expected(input int k);
@@ -192,6 +202,7 @@ module indigo_seq_tb;
     join_none
     wait_cycles(1);
     pd = 1'b0;
+    release_cycle = cycle;
     rise_after(BiasEn, 40, bias_cycles);
     if (bias_cycles < BiasTick || bias_cycles > BiasTick + 4) fail($sformatf("BIAS_EN after %0d periods", bias_cycles));
     rise_after(Loop, 40, loop_cycles);
@@ -200,6 +211,12 @@ module indigo_seq_tb;
     first_windows = windows;
     follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "normal wake-up");
     if (windows - first_windows != WarmFrames + 2) fail($sformatf("%0d CDS pairs in the checked frames", windows - first_windows));
+    release_cycle = -1;
+    $display("wake_bias_en_tick = %0d", first_rise[0]);
+    $display("wake_loop_tick = %0d", first_rise[1]);
+    $display("wake_rst_tick = %0d", first_rise[2]);
+    $display("wake_sh_tick = %0d", first_rise[5]);
+    $display("wake_valid_tick = %0d", first_rise[6]);
     wait_cycles(100);
 
     // skewed duty cycle keeps the window at SampleTick to FrameTicks periods
