@@ -8,6 +8,7 @@ import argparse
 import contextlib
 import io
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -71,8 +72,20 @@ def find_corners(time, stimulus, minimum_change):
     return time[1:-1][change > minimum_change]
 
 
-def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_delay=HOLD_DELAY):
-    """Pair every fall of AZ (S1) with the next fall of SH (S2) and read the held output."""
+@dataclass
+class Drop:
+    """A window of the record that gives no judged conversion, and why."""
+
+    s1: float
+    kind: str
+    reason: str
+
+
+def windows(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_delay=HOLD_DELAY):
+    """Pair every fall of AZ (S1) with the next fall of SH (S2) and read the held output.
+
+    Returns the conversions and the windows dropped on the way, each with its reason.
+    """
     if pin_current is None:
         pin_current = current
     threshold_az = 0.5 * (np.max(az) + np.min(az))
@@ -81,23 +94,27 @@ def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_d
     stops = crossings(time, sh, threshold_sh, rising=False)
     track = crossings(time, sh, threshold_sh, rising=True)
 
-    conversions = []
+    conversions, drops = [], []
     for s1 in starts:
         later = stops[stops > s1]
         if later.size == 0:
-            break
+            drops.append(Drop(float(s1), "record end", "the record ends before S2"))
+            continue
         s2 = later[0]
         # an over-range holds SH through the frame, so that window has no S2 and no conversion
         if s2 - s1 > 2 * window:
+            drops.append(Drop(float(s1), "over-range", "over-range: SH held through the frame, no S2"))
             continue
         # an over-range inside the window ends it early, and that frame holds no conversion
         if s2 - s1 < 0.95 * window:
+            drops.append(Drop(float(s1), "over-range", f"over-range: the window ended early, S2 {(s2 - s1) * 1e6:.3f} us after S1"))
             continue
         if abs((s2 - s1) - window) > 0.05 * window:
             raise MeasurementError(f"window from {s1:.4e} s to {s2:.4e} s is not {window:.3e} s long; phases out of order")
         sample_time = s2 + hold_delay
         if sample_time > time[-1]:
-            break
+            drops.append(Drop(float(s1), "record end", "the record ends before the held sample"))
+            continue
         if np.any((track > s2) & (track < sample_time)):
             raise MeasurementError(f"SH tracks again before the held sample at {sample_time:.4e} s")
         conversions.append(
@@ -109,6 +126,12 @@ def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_d
                 pin_charge=integral(time, pin_current, s1, s2),
             )
         )
+    return conversions, drops
+
+
+def extract(time, az, sh, vout, current, pin_current=None, window=WINDOW, hold_delay=HOLD_DELAY):
+    """The conversions of windows(), which must hold at least one."""
+    conversions, _ = windows(time, az, sh, vout, current, pin_current, window, hold_delay)
     if not conversions:
         raise MeasurementError("no complete conversion in the record")
     return conversions
@@ -194,14 +217,109 @@ def record_corners(data, time, names):
     return corners
 
 
-def channel(path, supply_current=None, vectors=None, figure="error_pct_fs"):
-    """Best-fit error of a record; conversions ending before the first stimulus corner are left out."""
+# the plain lines that channel() prints beside its conversion and figure lines
+WINDOW_LINES = re.compile(
+    r"window at S1 [-+\d.eE]+ us dropped: .+"
+    r"|windows: \d+ judged, \d+ dropped.*"
+    r"|level \d+ from [-+\d.eE]+ us to [-+\d.eE]+ us, .+"
+    r"|judged currents from .+"
+)
+
+
+def levels(corners, end):
+    """The stretches of the command between its corners, the last one running to the end of the record."""
+    bounds = list(corners) + [end]
+    return [(float(bounds[index]), float(bounds[index + 1]), index == len(corners) - 1) for index in range(len(corners))]
+
+
+def judge_levels(time, current, corners, conversions, settling, drops, span):
+    """Print the windows judged and dropped, and fail unless every level is judged over the span.
+
+    Every stretch of the command between two corners is a level of the stimulus when it is
+    long enough to hold a settled window: the window a corner falls in and the one after it
+    are settling, so 2 conversion periods and a window hold one whatever the phase. The
+    stretch after the last corner runs to the end of the record and needs the held sample of
+    its window too. A stretch in which an over-range dropped a window is a level whatever
+    its length. Each level needs a judged window, and the judged currents must span `span`.
+    """
+    end = float(time[-1])
+    corner_times = np.asarray(corners, dtype=float)
+    dropped = list(drops)
+    for conversion, flag in zip(conversions, settling):
+        if flag:
+            corner = corner_times[corner_times < conversion.s2].max()
+            dropped.append(Drop(conversion.s1, "settling", f"settling after the command's corner at {corner * 1e6:.3f} us"))
+    dropped.sort(key=lambda drop: drop.s1)
+    judged = [conversion for conversion, flag in zip(conversions, settling) if not flag]
+
+    for drop in dropped:
+        print(f"window at S1 {drop.s1 * 1e6:.3f} us dropped: {drop.reason}")
+    kinds = {}
+    for drop in dropped:
+        kinds[drop.kind] = kinds.get(drop.kind, 0) + 1
+    detail = ", ".join(f"{count} {kind}" for kind, count in kinds.items())
+    print(f"windows: {len(judged)} judged, {len(dropped)} dropped" + (f" ({detail})" if detail else ""))
+
+    missing = []
+    for index, (start, stop, last) in enumerate(levels(corner_times, end)):
+        # the median, so that the transition at each corner does not move it
+        inside = (time > start) & (time < stop)
+        commanded = float(np.median(current[inside])) if inside.any() else float("nan")
+        mine = [c for c in judged if start <= 0.5 * (c.s1 + c.s2) < stop]
+        lost = [d for d in dropped if start <= d.s1 + 0.5 * WINDOW < stop]
+        over = [d for d in lost if d.kind == "over-range"]
+        needed = 2 * CONVERSION + WINDOW + (HOLD_DELAY if last else 0)
+        where = f"level {index} from {start * 1e6:.3f} us to {stop * 1e6:.3f} us, {commanded * 1e9:+.1f} nA"
+        if stop - start < needed and not over and not mine:
+            print(f"{where}: {(stop - start) * 1e6:.1f} us, too short to hold a settled window, so none is needed")
+            continue
+        print(f"{where}: {len(mine)} judged, {len(lost)} dropped")
+        if not mine:
+            reasons = ", ".join(sorted({drop.kind for drop in lost})) or "no window in it"
+            missing.append(f"{where} ({reasons})")
+    if missing:
+        raise MeasurementError(f"no judged window at {len(missing)} level(s) of the stimulus: " + "; ".join(missing))
+
+    currents = [conversion.current for conversion in judged]
+    if not currents:
+        raise MeasurementError("no judged window in the record")
+    covered = float(np.ptp(currents))
+    print(f"judged currents from {min(currents) * 1e9:+.1f} nA to {max(currents) * 1e9:+.1f} nA, a span of {covered * 1e9:.1f} nA against {span * 1e9:.1f} nA needed")
+    if covered < span:
+        raise MeasurementError(
+            f"the judged conversions span {covered * 1e9:.1f} nA, under the {span * 1e9:.1f} nA needed "
+            f"({100 * span / (2 * FULL_SCALE):.0f}% of the {2 * FULL_SCALE * 1e9:.0f} nA of full scale)"
+        )
+    return judged, dropped
+
+
+# the judged conversions must cover 95% of the +-500 nA span
+JUDGED_SPAN = 0.95 * 2 * FULL_SCALE
+# the triangle of benches/channel_typ.sp commands +-400 nA, so its judged conversions cover 95% of that
+SPANS = {"channel_typ": 0.95 * 800e-9}
+
+
+def channel(path, supply_current=None, vectors=None, figure="error_pct_fs", span=JUDGED_SPAN):
+    """Best-fit error of a record; conversions ending before the first stimulus corner are left out.
+
+    Fails before printing a figure when a level of the stimulus has no judged window, or when
+    the judged currents span less than `span`.
+    """
     names = dict(VECTORS, **(vectors or {}))
-    data, time, conversions = load(path, names["az"], names["sh"], names["vout"], names["current"], names["pin_current"])
+    data = rawfile.read(path)
+    time = rawfile.column(data, "time")
+    current = rawfile.column(data, names["current"])
+    pin = rawfile.column(data, names["pin_current"]) if names["pin_current"] else None
+    conversions, drops = windows(
+        time, rawfile.column(data, names["az"]), rawfile.column(data, names["sh"]), rawfile.column(data, names["vout"]), current, pin
+    )
     corners = record_corners(data, time, names)
     conversions = [conversion for conversion in conversions if conversion.s2 > corners[0]]
+    drops = [drop for drop in drops if drop.s1 + WINDOW > corners[0]]
+    if not conversions and not drops:
+        raise MeasurementError("no window in the record")
     settling = settling_mask(conversions, corners)
-    gated = [conversion for conversion, skip_it in zip(conversions, settling) if not skip_it]
+    gated, _ = judge_levels(time, current, corners, conversions, settling, drops, span)
     gain, offset, residuals = fit([c.current for c in gated], [c.vout for c in gated])
     _, _, pin_residuals = fit([c.pin_current for c in gated], [c.vout for c in gated])
 
@@ -541,7 +659,7 @@ def measure(bench, path, readout, supply=None, current=VECTORS["current"]):
     else:
         vectors = {"az": f"v({readout}.az)", "sh": f"v({readout}.sh)", "current": current}
         figure = "inl_pct_fs" if bench == "linearity" else "error_pct_fs"
-        channel(path, supply_current=supply, vectors=vectors, figure=figure)
+        channel(path, supply_current=supply, vectors=vectors, figure=figure, span=SPANS.get(bench, JUDGED_SPAN))
 
 
 MAIN_FIGURES = {"channel_typ": "error_pct_fs", "channel": "error_pct_fs", "linearity": "inl_pct_fs", "ripple": "shift_na"}

@@ -40,7 +40,7 @@ def run_folder(build, *parts):
 
 
 def read_log(folder):
-    """Conversion lines and figures of a post.log; any other line is refused."""
+    """Conversion lines and figures of a post.log; measure's window and level lines are passed over, any other line is refused."""
     path = folder / "post.log"
     if not path.is_file():
         raise PlotError(f"{path}: no post.log")
@@ -56,6 +56,9 @@ def read_log(folder):
                 conversions.append((int(index), float(s1), float(current), float(vout), float(error), kind))
             except ValueError:
                 raise PlotError(f"{path}:{number}: unparsed line {line!r}") from None
+            continue
+        # the windows judged and dropped, and the levels of the command, as measure prints them
+        if measure.WINDOW_LINES.fullmatch(text):
             continue
         found = FIGURE.fullmatch(text)
         if found:

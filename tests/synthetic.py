@@ -63,6 +63,30 @@ def record(
     }
 
 
+def levels(currents, frames_each=4, start=8 * PERIOD, corner_tick=4):
+    """A cell current held at each of the given levels for frames_each frames, as a staircase command gives.
+
+    Each change comes corner_tick ticks into a frame, in the gap between S2 and the next S1,
+    and the current is zero before the first level and after the last. Returns the current
+    as a function of time and the times of the changes.
+    """
+    corners = [start + (index * frames_each) * FRAME + corner_tick * PERIOD for index in range(len(currents) + 1)]
+    values = [0.0, *currents, 0.0]
+
+    def current_of_time(time):
+        return np.asarray(values, dtype=float)[np.searchsorted(corners, time, side="right")]
+
+    return current_of_time, corners
+
+
+def command(time, current_of_time, corners, cdl=1e-9, level=1.25):
+    """The command voltage whose slope drives the given current into cdl: its corners are the level changes."""
+    points = np.concatenate(([0.0], corners, [time[-1]]))
+    slopes = current_of_time(0.5 * (points[:-1] + points[1:])) / cdl
+    values = level + np.concatenate(([0.0], np.cumsum(slopes * np.diff(points))))
+    return np.interp(time, points, values)
+
+
 def write(path, vectors):
     names = list(vectors)
     points = len(vectors["time"])

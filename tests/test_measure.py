@@ -3,7 +3,7 @@ import pytest
 
 from indigo_redox import measure, rawfile
 
-from synthetic import FRAME, PERIOD, record, write
+from synthetic import FRAME, PERIOD, command, levels, record, write
 
 START = 8 * PERIOD
 
@@ -16,8 +16,9 @@ def stimulus(time, corners):
 
 
 def ramp(time):
-    # from -500 nA to +500 nA over twelve conversions
-    return -500e-9 + 1000e-9 * (time - START) / (12 * FRAME)
+    # from -600 nA to +600 nA over twelve conversions, 100 nA a frame, so that the judged
+    # windows, frames 1 to 11, span the 1000 nA of full scale
+    return -600e-9 + 1200e-9 * (time - START) / (12 * FRAME)
 
 
 def test_known_ramp_reads_exact_gain_and_no_error(tmp_path):
@@ -186,3 +187,98 @@ def test_a_window_ended_early_by_over_range_gives_no_conversion(tmp_path):
     full = measure.extract(time, vectors["v(xdut.xreadout.az)"], vectors["v(xdut.xreadout.sh)"], *arguments)
     assert len(conversions) == len(full) - 1
     assert all(abs((c.s2 - c.s1) - measure.WINDOW) < 0.05 * measure.WINDOW for c in conversions)
+
+
+# the levels of benches/channel.sp: +250, -250, +500, -500 and 0 nA, four conversions each
+CHANNEL_LEVELS = [250e-9, -250e-9, 500e-9, -500e-9]
+
+
+def staircase(currents=CHANNEL_LEVELS, held=(), cut=()):
+    """A record of the channel's staircase, SH held low through the frames in held and cut at tick 29 in cut."""
+    current_of_time, corners = levels(currents)
+    vectors = record(current_of_time, frames=4 * len(currents) + 4, start=START)
+    time = vectors["time"]
+    sh = vectors["v(xdut.xreadout.sh)"]
+    for frame in held:
+        sh = np.where((time > START + frame * FRAME) & (time < START + (frame + 1) * FRAME), 0.0, sh)
+    for frame in cut:
+        sh = np.where((time >= START + frame * FRAME + 29 * PERIOD) & (time < START + (frame + 1) * FRAME), 0.0, sh)
+    vectors["v(xdut.xreadout.sh)"] = sh
+    vectors["v(vsrc_source)"] = command(time, current_of_time, corners)
+    return vectors
+
+
+def figure_lines(text):
+    return [line for line in text.splitlines() if " = " in line]
+
+
+def figure(text, name):
+    (value,) = [float(line.split(" = ")[1]) for line in text.splitlines() if line.startswith(f"{name} = ")]
+    return value
+
+
+def test_staircase_judges_every_level(tmp_path, capsys):
+    path = write(tmp_path / "staircase.raw", staircase())
+    assert measure.main(["channel", str(path)]) == 0
+    printed = capsys.readouterr().out
+    # 21 windows from the first corner on: the first of each of the five levels settles,
+    # and the record ends before the held sample of the last
+    assert "windows: 15 judged, 6 dropped (5 settling, 1 record end)" in printed.splitlines()
+    assert printed.count(" dropped: settling after the command's corner at ") == 5
+    assert printed.count(" dropped: the record ends before the held sample") == 1
+    for level in ("+250.0 nA", "-250.0 nA", "+500.0 nA", "-500.0 nA"):
+        assert [line for line in printed.splitlines() if line.startswith("level ") and line.endswith(f", {level}: 3 judged, 1 dropped")]
+    assert [line for line in printed.splitlines() if line.startswith("level 4 ") and line.endswith(", +0.0 nA: 3 judged, 2 dropped")]
+    assert "judged currents from -500.0 nA to +500.0 nA, a span of 1000.0 nA against 950.0 nA needed" in printed
+    assert figure(printed, "error_pct_fs") < 1e-9
+
+
+def test_a_level_with_no_judged_window_fails(tmp_path, capsys):
+    # every window of the +500 nA level, frames 8 to 11, is held through over-range
+    path = write(tmp_path / "missing.raw", staircase(held=[8, 9, 10, 11]))
+    with pytest.raises(measure.MeasurementError, match="no judged window at 1 level"):
+        measure.channel(path)
+    capsys.readouterr()
+    assert measure.main(["channel", str(path)]) == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith("measure: no judged window at 1 level(s) of the stimulus: level 2 from ")
+    assert printed.err.rstrip().endswith(", +500.0 nA (over-range)")
+    assert figure_lines(printed.out) == []
+    assert "windows: 12 judged, 9 dropped (4 settling, 4 over-range, 1 record end)" in printed.out.splitlines()
+
+
+def test_dropped_windows_are_counted_with_their_reasons(tmp_path, capsys):
+    # one window of the +500 nA level held through over-range, and the next one ended early
+    path = write(tmp_path / "dropped.raw", staircase(held=[9], cut=[10]))
+    assert measure.main(["channel", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "windows: 13 judged, 8 dropped (5 settling, 2 over-range, 1 record end)" in printed.splitlines()
+    s1 = START + 16 * PERIOD
+    assert f"window at S1 {(s1 + 9 * FRAME) * 1e6:.3f} us dropped: over-range: SH held through the frame, no S2" in printed
+    assert f"window at S1 {(s1 + 10 * FRAME) * 1e6:.3f} us dropped: over-range: the window ended early, S2 4.062 us after S1" in printed
+    assert printed.count(" dropped: settling after the command's corner at ") == 5
+    assert [line for line in printed.splitlines() if line.startswith("level 2 ") and line.endswith(", +500.0 nA: 1 judged, 3 dropped")]
+    assert figure(printed, "error_pct_fs") < 1e-9
+
+
+@pytest.mark.parametrize("extreme, passes", [(480e-9, True), (470e-9, False)], ids=["960 nA judged", "940 nA judged"])
+def test_judged_span_must_cover_95_percent_of_full_scale(tmp_path, capsys, extreme, passes):
+    path = write(tmp_path / "span.raw", staircase([extreme, -extreme]))
+    assert measure.main(["channel", str(path)]) == (0 if passes else 1)
+    printed = capsys.readouterr()
+    if passes:
+        assert "error_pct_fs = " in printed.out
+    else:
+        assert "the judged conversions span 940.0 nA, under the 950.0 nA needed" in printed.err
+        assert figure_lines(printed.out) == []
+
+
+def test_a_short_stretch_after_the_last_corner_is_no_level(tmp_path, capsys):
+    # the command stops moving a window before the record ends, as in the linearity bench
+    current_of_time, corners = levels([500e-9, -500e-9], frames_each=6)
+    vectors = record(current_of_time, frames=12, start=START)
+    vectors["v(vsrc_source)"] = command(vectors["time"], current_of_time, corners)
+    path = write(tmp_path / "short.raw", vectors)
+    assert measure.main(["linearity", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert [line for line in printed.splitlines() if line.startswith("level 2 ") and "too short to hold a settled window" in line]

@@ -17,6 +17,12 @@ def linearity_log(corner):
         kind = "settling" if index % 3 == 0 else "judged"
         lines.append(f"conversion {index}: S1 {57.192 + 10 * index:.3f} us, {current:+.2f} nA, VOUT {vout:.5f} V, "
                      f"error {0.001 * (index - 4):+.3f} %FS, {kind}")
+    lines += [
+        "window at S1 57.192 us dropped: settling after the command's corner at 54.700 us",
+        "windows: 6 judged, 3 dropped (3 settling)",
+        "level 0 from 54.700 us to 84.700 us, -500.0 nA: 2 judged, 1 dropped",
+        "judged currents from -375.0 nA to +500.0 nA, a span of 875.0 nA against 950.0 nA needed",
+    ]
     lines += ["conversions = 9", "gain_mv_per_na = -0.76", "inl_pct_fs = 0.004"]
     return "\n".join(lines) + "\n"
 
@@ -44,7 +50,7 @@ def wakeup_vectors():
 def parameters(corners=("tt",)):
     frequency = np.geomspace(1.0, 1e9, 91)
     values = dict(
-        temperature=300.0, cint=8e-12, cin=2.5e-12, cf=2e-12, summing_node=4.5e-12, we_node=1e-12,
+        temperature=300.0, cint=8e-12, cin=2.5e-12, cf=2e-12, summing_node=4.5e-12, we_node=9e-12,
         integrator_a0=[1e5] * 5, cds_a0=[1e4] * 5, follower_gain=1.0, follower_delay=50e-9,
         downstream_transfer=1.25, we_ohm_integrating=800.0, we_ohm_reset=600.0, offset_before_v=-0.25e-3,
         rst_step_v=-0.2e-3, park_step_v=0.1e-3, az_step_v=0.5e-3, sh_step_v=-0.5e-3, vout_reset_v=2.0,
