@@ -7,7 +7,7 @@ SEQUENCER := build/rtl/indigo_seq.vvp
 CORE_GDS := build/gds/indigo_integrator_core.gds
 GATES := build/gates/indigo_seq_gates.sp
 
-.PHONY: build typ corners mismatch model cv plots records noise-check check test pending clean logic-bench layout drc lvs pex-sim plot
+.PHONY: build typ corners mismatch model cv plots records stale noise-check check test pending clean logic-bench layout drc lvs pex-sim plot
 
 build: $(SEQUENCER) $(GATES) build/python.stamp $(CORE_GDS)
 
@@ -69,11 +69,17 @@ plots: build/python.stamp
 cv: build/python.stamp
 	$(PYTHON) -m indigo_redox.cv --corner tt --plot doc/plots/cv_record.png
 
-# the long records outside CI; their table goes to doc/records.md, misses too
+# the long records outside CI; their table goes to doc/records.md, misses too, and the
+# digest of each record's sources to doc/records.digests.json beside it
 RECORDS_RUN ?= make records
 records: build
 	signoff run $(RECORDS_CONFIG); status=$$?; \
-	$(PYTHON) -m indigo_redox.records build/signoff/indigo_redox_records/spec/table.md "$(RECORDS_RUN)" doc/records.md && exit $$status
+	$(PYTHON) -m indigo_redox.records build/signoff/indigo_redox_records/spec/table.md "$(RECORDS_RUN)" doc/records.md --config $(RECORDS_CONFIG) && exit $$status
+
+# the records whose sources changed since make records wrote their digests; a record is a
+# report, and only a comparison that can't be made fails
+stale: build/python.stamp
+	$(PYTHON) -m indigo_redox.records --stale --config $(RECORDS_CONFIG)
 
 # seeded transient against the estimate at tt, outside CI, after make model
 noise-check: build/python.stamp
@@ -94,7 +100,8 @@ check: build test logic-gates
 	wait $$core; core=$$?; \
 	cat build/core-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$channel -eq 0 && test $$core -eq 0
+	echo "stale records (doc/records.md):"; $(PYTHON) -m indigo_redox.records --stale --config $(RECORDS_CONFIG); stale=$$?; \
+	test $$channel -eq 0 && test $$core -eq 0 && test $$stale -eq 0
 
 clean:
 	rm -rf build
