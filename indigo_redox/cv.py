@@ -72,7 +72,7 @@ def record(parameters, cell, frame, amplitude, rate, cycles, peak, seed):
     over = np.abs(ideal) > overrange_current(parameters, frame)
 
     # white from conversion to conversion, scaled to the model's in-band estimate
-    inband = total_noise(noise_currents(parameters, frame))
+    inband = total_noise(noise_currents(parameters, cell, frame))
     sigma = inband / np.sqrt(white_fraction(frame.rate))
     noise = np.random.default_rng(seed).normal(0.0, sigma, count)
     return middle, potential, ideal, held / gain, (held / gain + noise), over, sigma, inband

@@ -20,6 +20,7 @@ import numpy as np
 from . import measure, rawfile
 from .model import (
     BOLTZMANN,
+    Cell,
     ZERO_CELSIUS,
     ModelError,
     PARAMETERS,
@@ -330,6 +331,7 @@ def fit(folder, header, netlist, temperature, corner):
         cin=capacitances["cin_f"],
         cf=capacitances["cf_f"],
         summing_node=capacitances["x_total_f"],
+        # the whole WE node, Cint included: the bench drives WE with INT at ac ground
         we_node=capacitances["we_total_f"],
         integrator_a0=[gains[f"integrator_a0_{k}"] for k in range(1, 6)],
         cds_a0=[gains[f"cds_a0_{k}"] for k in range(1, 6)],
@@ -356,7 +358,8 @@ def fit(folder, header, netlist, temperature, corner):
     report("downstream_transfer_error_pct", 100 * (composed / parameters.downstream_transfer - 1))
 
     currents = {group: inband_current(folded_power(frequency, density)) for group, density in groups.items()}
-    currents.update(ktc_currents(parameters))
+    # the kT/C of RST relaxes through the benches' own cell, Cdl 1 nF
+    currents.update(ktc_currents(parameters, Cell()))
     for name, current in currents.items():
         report(f"{name}_pa_rms", current * 1e12)
     report("noise_pa_rms", total_noise(currents) * 1e12)

@@ -26,7 +26,6 @@ CINT_UNITS = 16
 CIN_UNITS = 5
 CF_UNITS = 4
 HOLD_CAPACITANCE = 2e-12
-FOLLOWER_GAIN = 0.97
 
 # WE relaxes through Rs into Cdl after RST opens, and S1 comes 2.5 us later
 SETTLING_TAU = 1.7e-6
@@ -139,9 +138,13 @@ def az_charge(temperature, capacitors):
     return frozen * capacitors.integrating / capacitors.input
 
 
-def sh_charge(temperature, capacitors, follower_gain=FOLLOWER_GAIN):
-    """SH's kT/C on the hold capacitor, referred to the integrator charge."""
-    held = np.sqrt(BOLTZMANN * temperature / capacitors.hold) / follower_gain
+def sh_charge(temperature, capacitors):
+    """SH's kT/C on the hold capacitor, referred to the integrator charge.
+
+    The hold capacitor samples the CDS output at the follower's input, so its kT/C
+    voltage goes back through Cf/Cin and Cint alone; the follower's gain is after it.
+    """
+    held = np.sqrt(BOLTZMANN * temperature / capacitors.hold)
     return held * capacitors.integrating * capacitors.feedback / capacitors.input
 
 
@@ -195,6 +198,7 @@ class Parameters:
     cin: float
     cf: float
     summing_node: float
+    # the whole WE node with INT at ac ground, Cint included
     we_node: float
     integrator_a0: list
     cds_a0: list
@@ -231,9 +235,19 @@ def ideal_gain(parameters, frame):
 
 
 def integrator_loss(parameters, cell):
-    """(1 + C_WE/Cint)/A0 of the integrator OTA, Cdl being the largest part of C_WE."""
+    """(1 + C_WE/Cint)/A0 of the integrator OTA, C_WE being all that WE holds besides Cint.
+
+    we_node is the whole capacitance of the WE node with INT at ac ground, as
+    benches/model_capacitors.sp reads it: Cint and the node's own parasitics. With
+    Cdl beside them, 1 + C_WE/Cint = (we_node + Cdl)/Cint, so Cint counts once.
+    """
+    if parameters.we_node < parameters.cint:
+        raise ModelError(
+            f"{parameters.corner}: we_node {parameters.we_node:.4g} F is under Cint {parameters.cint:.4g} F; "
+            "it is the whole WE node, Cint included"
+        )
     inverse_gain = np.mean(1 / np.asarray(parameters.integrator_a0, dtype=float))
-    return (1 + (parameters.we_node + cell.cdl) / parameters.cint) * inverse_gain
+    return (parameters.we_node + cell.cdl) / parameters.cint * inverse_gain
 
 
 def cds_loss(parameters):
@@ -297,15 +311,15 @@ def injected_charges(parameters):
     }
 
 
-def ktc_currents(parameters, frame=Frame()):
-    """In-band current of each switch's kT/C, drawn afresh every conversion."""
+def ktc_currents(parameters, cell, frame=Frame()):
+    """In-band current of each switch's kT/C, drawn afresh every conversion, with this cell on WE."""
     capacitors = parameters.capacitors
     temperature = parameters.temperature
-    tau = we_tau(parameters, Cell())
+    tau = we_tau(parameters, cell)
     charges = {
         "rst_ktc": rst_charge(temperature, capacitors, frame.rst_open_to_s1, frame.window, tau),
         "az_ktc": az_charge(temperature, capacitors),
-        "sh_ktc": sh_charge(temperature, capacitors, parameters.follower_gain),
+        "sh_ktc": sh_charge(temperature, capacitors),
     }
     return {name: sampled_current(charge, frame.window, frame.rate) for name, charge in charges.items()}
 
@@ -356,14 +370,17 @@ def check_frame(parameters, rate):
 
 # noise
 
-def noise_currents(parameters, frame=Frame()):
-    """In-band current of each group of generators and of each kT/C, an estimate from .noise."""
+def noise_currents(parameters, cell, frame=Frame()):
+    """In-band current of each group of generators and of each kT/C, an estimate from .noise.
+
+    The groups are those of the .noise run, on its own cell; the kT/C of RST relaxes through this cell.
+    """
     frequency = np.asarray(parameters.noise_frequency, dtype=float)
     currents = {
         group: inband_current(folded_power(frequency, np.asarray(density, dtype=float), frame.window, frame.rate), frame.window)
         for group, density in parameters.noise_density.items()
     }
-    currents.update(ktc_currents(parameters, frame))
+    currents.update(ktc_currents(parameters, cell, frame))
     return currents
 
 
@@ -417,7 +434,7 @@ def predict(parameters, current, cell=Cell(), frame=Frame()):
         "terms": terms,
         "memory_share": memory_share(parameters, cell, frame),
         "overrange_current": overrange_current(parameters, frame),
-        "noise": noise_currents(parameters, frame),
+        "noise": noise_currents(parameters, cell, frame),
     }
 
 

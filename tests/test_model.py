@@ -106,7 +106,8 @@ def round_parameters(**changes):
         cin=2.5e-12,
         cf=2e-12,
         summing_node=4.5e-12,
-        we_node=1e-12,
+        # the whole WE node: Cint and 1 pF of its own
+        we_node=9e-12,
         integrator_a0=[1e5] * 5,
         cds_a0=[1e4] * 5,
         follower_gain=1.0,
@@ -137,7 +138,7 @@ def test_conversion_gain_against_a_case_worked_by_hand():
     parameters = round_parameters()
     # (5 us / 8 pF)(2.5/2)(1) = 0.78125 mV/nA
     assert model.ideal_gain(parameters, model.Frame()) == pytest.approx(781250.0)
-    # (1 + (1 pF + 1 nF)/8 pF)/1e5 = 1.26125e-3, and (4.5/2)/1e4 = 2.25e-4
+    # (1 + (1 pF + 1 nF)/8 pF)/1e5 = 1.26125e-3, the 1 pF being WE's own beside Cint, and (4.5/2)/1e4 = 2.25e-4
     assert model.integrator_loss(parameters, model.Cell()) == pytest.approx(1.26125e-3)
     assert model.cds_loss(parameters) == pytest.approx(2.25e-4)
     # tau = 1 nF (1 kohm + 800 ohm) = 1.8 us; the 200 ohm step relaxes with
@@ -213,3 +214,63 @@ def test_garbled_parameter_file_fails(tmp_path):
 def test_fit_collect_refuses_a_folder_without_parameters(tmp_path):
     with pytest.raises(model.ModelError):
         fit.collect([tmp_path], tmp_path / "out.json")
+
+
+def test_integrator_loss_counts_cint_once():
+    # Cint 8 pF, WE's own 1 pF, Cdl 1 nF, A0 1e5: the feedback factor is 8 pF over the
+    # 8 pF + 1 pF + 1 nF at WE, so the loss is 1009/8/1e5 = 1.26125e-3. Counting Cint a
+    # second time would give (1 + 1009/8)/1e5 = 1.27125e-3.
+    parameters = round_parameters(we_node=9e-12)
+    assert model.integrator_loss(parameters, model.Cell()) == pytest.approx(1.26125e-3, rel=1e-9)
+    # at Cdl 10 nF: (9 pF + 10 nF)/8 pF/1e5 = 12.51125e-3
+    assert model.integrator_loss(parameters, model.Cell(cdl=10e-9)) == pytest.approx(12.51125e-3, rel=1e-9)
+
+
+def test_a_we_node_without_cint_is_refused():
+    with pytest.raises(model.ModelError, match="Cint included"):
+        model.integrator_loss(round_parameters(we_node=1e-12), model.Cell())
+
+
+def test_sh_ktc_is_referred_through_the_capacitors_alone():
+    # hold 2 pF at 300 K: kT = 4.141947e-21 J, kT/C = 2.0709735e-9 V^2, 45.50795 uV rms;
+    # back through Cf/Cin = 2/2.5 and Cint = 8 pF, 45.50795e-6 * 6.4e-12 = 2.912509e-16 C
+    capacitors = model.Capacitors()
+    assert (capacitors.hold, capacitors.integrating, capacitors.feedback, capacitors.input) == (2e-12, 8e-12, 2e-12, 2.5e-12)
+    assert model.sh_charge(300.0, capacitors) == pytest.approx(2.912509e-16, rel=1e-6)
+    # fresh every conversion: sqrt(2 * 99 / 1e5) = 0.04449719 of it in band, over 5 us, 2.591969 pA;
+    # the follower's gain does not enter, so a gain of 0.5 leaves it as it is
+    for follower_gain in (1.0, 0.5):
+        currents = model.ktc_currents(round_parameters(follower_gain=follower_gain), model.Cell())
+        assert currents["sh_ktc"] == pytest.approx(2.591969e-12, rel=1e-6)
+
+
+def test_rst_ktc_relaxes_through_the_given_cell():
+    # kT/C of Cint 8 pF at 300 K: sqrt(4.141947e-21 * 8e-12) = 1.820318e-16 C. RST opens
+    # 2.5 us before S1 and the window is 5 us. At Cdl 10 nF, tau = 10 nF (1 kohm + 800 ohm)
+    # = 18 us, and exp(-2.5/18) (1 - exp(-5/18)) = 0.8703247 * 0.2425349 = 0.2110841,
+    # 3.842424e-17 C, 0.04449719 of it in band over 5 us: 0.3419541 pA.
+    # At the default 1 nF, tau = 1.8 us: 0.2493522 * 0.9378235 = 0.2338484, 0.3788272 pA.
+    parameters = round_parameters()
+    assert model.ktc_currents(parameters, model.Cell(cdl=10e-9))["rst_ktc"] == pytest.approx(0.3419541e-12, rel=1e-6)
+    assert model.ktc_currents(parameters, model.Cell())["rst_ktc"] == pytest.approx(0.3788272e-12, rel=1e-6)
+    result = model.predict(parameters, 100e-9, cell=model.Cell(cdl=10e-9))
+    assert result["noise"]["rst_ktc"] == pytest.approx(0.3419541e-12, rel=1e-6)
+
+
+def test_command_line_noise_uses_the_cell_given(tmp_path, capsys):
+    values = {field: getattr(round_parameters(), field) for field in model.Parameters.__dataclass_fields__}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({"corners": {"hand": values}}))
+    printed = {}
+    for cdl in ("1e-9", "1e-8"):
+        assert model.main(["--corner", "hand", "--iin", "1e-7", "--cdl", cdl, "--parameters", str(path)]) == 0
+        lines = capsys.readouterr().out.splitlines()
+        printed[cdl] = [line for line in lines if line.startswith("rst_ktc_pa_rms = ")]
+    # the two cases worked above, to the two decimals printed
+    assert printed == {"1e-9": ["rst_ktc_pa_rms = 0.38"], "1e-8": ["rst_ktc_pa_rms = 0.34"]}
+
+
+def test_command_line_on_the_committed_parameters(capsys):
+    assert model.main(["--corner", "ss", "--fs", "1e5", "--iin", "1e-7"]) == 0
+    printed = capsys.readouterr().out
+    assert "gain_mv_per_na = " in printed and "noise_pa_rms = " in printed
