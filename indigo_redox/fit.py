@@ -281,7 +281,7 @@ def transistor_gain(folder):
     names = dict(measure.VECTORS, **CONVERSION_VECTORS)
     try:
         data, time, conversions = measure.load(
-            folder / "model_conversion.raw", names["az"], names["sh"], names["vout"], names["current"]
+            folder / "model_conversion.raw", names["az"], names["sh"], names["current"], names=names
         )
         corners = measure.record_corners(data, time, names)
     except (measure.MeasurementError, rawfile.RawfileError) as error:
@@ -291,7 +291,7 @@ def transistor_gain(folder):
     lines = []
     for index, (conversion, flag) in enumerate(zip(conversions, settling)):
         kind = "settling" if flag else "judged"
-        lines.append(f"conversion {index}: S1 {conversion.s1 * 1e6:.3f} us, {conversion.current * 1e9:+.2f} nA, VOUT {conversion.vout:.5f} V, {kind}")
+        lines.append(f"conversion {index}: S1 {conversion.s1 * 1e6:.3f} us, {conversion.current * 1e9:+.2f} nA, VOUT-VOUT_REF {conversion.vout:.5f} V, {kind}")
     (folder / "model_conversion.txt").write_text("\n".join(lines) + "\n")
 
     judged = [conversion for conversion, flag in zip(conversions, settling) if not flag]

@@ -175,7 +175,13 @@ def percent_fs(current):
     return 100.0 * current / FULL_SCALE
 
 
-def load(path, az, sh, vout, current, pin_current=None):
+def held_result(data, names=None):
+    """The conversion result, VOUT - VOUT_REF."""
+    names = names or VECTORS
+    return rawfile.column(data, names["vout"]) - rawfile.column(data, names["vout_ref"])
+
+
+def load(path, az, sh, current, pin_current=None, names=None):
     data = rawfile.read(path)
     time = rawfile.column(data, "time")
     pin = rawfile.column(data, pin_current) if pin_current else None
@@ -183,7 +189,7 @@ def load(path, az, sh, vout, current, pin_current=None):
         time,
         rawfile.column(data, az),
         rawfile.column(data, sh),
-        rawfile.column(data, vout),
+        held_result(data, names),
         rawfile.column(data, current),
         pin,
     )
@@ -197,6 +203,7 @@ VECTORS = {
     "az": "v(xdut.xreadout.az)",
     "sh": "v(xdut.xreadout.sh)",
     "vout": "v(vout)",
+    "vout_ref": "v(vout_ref)",
     "current": "i(v.xreplica.vreplica)",
     "pin_current": "i(vwe_sense)",
     "stimulus": "v(vsrc_source)",
@@ -311,7 +318,7 @@ def channel(path, supply_current=None, vectors=None, figure="error_pct_fs", span
     current = rawfile.column(data, names["current"])
     pin = rawfile.column(data, names["pin_current"]) if names["pin_current"] else None
     conversions, drops = windows(
-        time, rawfile.column(data, names["az"]), rawfile.column(data, names["sh"]), rawfile.column(data, names["vout"]), current, pin
+        time, rawfile.column(data, names["az"]), rawfile.column(data, names["sh"]), held_result(data, names), current, pin
     )
     corners = record_corners(data, time, names)
     conversions = [conversion for conversion in conversions if conversion.s2 > corners[0]]
@@ -328,7 +335,7 @@ def channel(path, supply_current=None, vectors=None, figure="error_pct_fs", span
         kind = "settling" if flag else "judged"
         print(
             f"conversion {index}: S1 {conversion.s1 * 1e6:.3f} us, {conversion.current * 1e9:+.2f} nA, "
-            f"VOUT {conversion.vout:.5f} V, error {percent_fs(error):+.3f} %FS, {kind}"
+            f"VOUT-VOUT_REF {conversion.vout:.5f} V, error {percent_fs(error):+.3f} %FS, {kind}"
         )
     report("conversions", len(conversions))
     report("gain_mv_per_na", gain * 1e-6)
@@ -348,7 +355,7 @@ def channel(path, supply_current=None, vectors=None, figure="error_pct_fs", span
 
 def ripple(path, readout="xdut.xreadout", gates=4, current=VECTORS["current"]):
     """Input-referred shift at 100 nA in each gated ripple segment, against the clean segment before them."""
-    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", "v(vout)", current)
+    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", current)
     corners = record_corners(data, time, VECTORS)
     boundaries = [corners[0]]
     for index in range(gates):
@@ -400,7 +407,7 @@ def wake_ups(data, time, starts, readout):
     """VALID rise, first held output and settled output of each wake-up, with conversions paired between PD edges."""
     pd = rawfile.column(data, "v(pd)")
     valid = rawfile.column(data, "v(valid)")
-    vout = rawfile.column(data, "v(vout)")
+    vout = held_result(data)
     level = 0.5 * np.max(pd)
     releases = crossings(time, pd, level, rising=False)
     asserts = crossings(time, pd, level, rising=True)
@@ -478,7 +485,7 @@ def wakeup(path, readout="xdut.xreadout"):
 
 def memory(path, readout="xdut.xreadout"):
     """Fit vout = offset + gain * (I + memory * I_previous) over conversions that alternate in sign."""
-    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", VECTORS["vout"], VECTORS["current"])
+    data, time, conversions = load(path, f"v({readout}.az)", f"v({readout}.sh)", VECTORS["current"])
     corners = record_corners(data, time, VECTORS)
     for conversion in conversions:
         if np.any((corners > conversion.s1) & (corners < conversion.s2)):
@@ -496,7 +503,7 @@ def memory(path, readout="xdut.xreadout"):
     (offset, gain, carried), *_ = np.linalg.lstsq(design, vouts, rcond=None)
     residuals = (vouts - design @ np.array([offset, gain, carried])) / gain
     for (_, conversion), error in zip(pairs, residuals):
-        print(f"conversion at S1 {conversion.s1 * 1e6:.3f} us: {conversion.current * 1e9:+.2f} nA, VOUT {conversion.vout:.5f} V, residual {percent_fs(error):+.3f} %FS")
+        print(f"conversion at S1 {conversion.s1 * 1e6:.3f} us: {conversion.current * 1e9:+.2f} nA, VOUT-VOUT_REF {conversion.vout:.5f} V, residual {percent_fs(error):+.3f} %FS")
     report("gain_mv_per_na", gain * 1e-6)
     report("memory_pct", abs(100.0 * carried / gain))
     report("residual_pct_fs", abs(percent_fs(worst(residuals))))
@@ -543,7 +550,7 @@ def step(path, delay=50e-6, readout="xdut.xreadout"):
     data = rawfile.read(path)
     time = rawfile.column(data, "time")
     pd = rawfile.column(data, "v(pd)")
-    vout = rawfile.column(data, "v(vout)")
+    vout = held_result(data)
     valid = rawfile.column(data, "v(valid)")
     sh = rawfile.column(data, f"v({readout}.sh)")
     command = rawfile.column(data, "v(vsrc_source)") - rawfile.column(data, "v(vref_source)")
@@ -605,13 +612,13 @@ def step(path, delay=50e-6, readout="xdut.xreadout"):
     return cell_errors, errors
 
 
-def valid_without_bias(valid, bias_ok, level):
-    """Rises of VALID that come while BIAS_OK is low, counting VALID already high at the start."""
+def valid_without_supplies(valid, flags, level):
+    """Rises of VALID that come while any of the flags (BIAS_OK, AVDD_OK) is low, counting VALID already high at the start."""
     valid_high = valid > level
-    bias_high = bias_ok > level
+    ready = np.all([flag > level for flag in flags], axis=0)
     rises = np.flatnonzero(valid_high[1:] & ~valid_high[:-1]) + 1
-    count = int(np.count_nonzero(~bias_high[rises]))
-    if valid_high[0] and not bias_high[0]:
+    count = int(np.count_nonzero(~ready[rises]))
+    if valid_high[0] and not ready[0]:
         count += 1
     return count
 
@@ -622,7 +629,7 @@ def wakeup_ramp(path, readout="xdut.xreadout"):
     time = rawfile.column(data, "time")
     avdd = rawfile.column(data, "v(avdd)")
     valid = rawfile.column(data, "v(valid)")
-    bias_ok = rawfile.column(data, "v(xdut.xcontrol.bias_ok)")
+    flags = [rawfile.column(data, name) for name in ("v(xdut.xcontrol.bias_ok)", "v(xdut.xcontrol.avdd_ok)")]
     pd = rawfile.column(data, "v(pd)")
     releases = crossings(time, pd, 0.5 * np.max(pd), rising=False)
     if releases.size != 2:
@@ -641,7 +648,7 @@ def wakeup_ramp(path, readout="xdut.xreadout"):
     report("t_valid_us", wakes[0]["delay"] * 1e6)
     report("error_pct_fs", abs(percent_fs(wakes[0]["error"])))
     report("valid_avdd_v", float(np.interp(first_rise, time, avdd)))
-    report("valid_without_bias_ok", valid_without_bias(valid, bias_ok, 0.5 * np.max(pd)))
+    report("valid_without_supplies", valid_without_supplies(valid, flags, 0.5 * np.max(pd)))
     return wakes
 
 

@@ -20,7 +20,7 @@ RIPPLE_LIMIT = 2.5e-9
 NOISE_RANGE = (1.0, 10e6)
 
 CONVERSION = re.compile(
-    r"conversion (\d+): S1 ([-+\d.eE]+) us, ([-+\d.eE]+) nA, VOUT ([-+\d.eE]+) V, "
+    r"conversion (\d+): S1 ([-+\d.eE]+) us, ([-+\d.eE]+) nA, VOUT-VOUT_REF ([-+\d.eE]+) V, "
     r"error ([-+\d.eE]+) %FS, (judged|settling)"
 )
 FIGURE = re.compile(r"(\w+) = ([-+\d.eE]+|nan|inf)")
@@ -149,10 +149,12 @@ def wakeup_run(build, corner="tt"):
         "pd": "v(pd)",
         "valid": "v(valid)",
         "vout": "v(vout)",
+        "vout_ref": "v(vout_ref)",
         "az": "v(xdut.xreadout.az)",
         "sh": "v(xdut.xreadout.sh)",
     }
     vectors = {key: rawfile.column(data, name) for key, name in names.items()}
+    vectors["result"] = vectors.pop("vout") - vectors.pop("vout_ref")
     time, pd = vectors["time"], vectors["pd"]
     level = 0.5 * np.max(pd)
     releases = measure.crossings(time, pd, level, rising=False)
@@ -207,7 +209,7 @@ def plot_transfer(runs, source, path):
         upper.plot(run["current"], run["vout"], "o-", color=colour, markersize=3, linewidth=0.8,
                    label=f"{corner}, {run['gain']:.3f} mV/nA")
         lower.plot(run["current"], run["error"], "o-", color=colour, markersize=3, linewidth=0.8)
-    upper.set_ylabel("VOUT (V)")
+    upper.set_ylabel("VOUT - VOUT_REF (V)")
     upper.legend(fontsize=8)
     upper.set_title(f"Readout transfer, judged conversions of the linearity runs\n{source}", fontsize=9)
     lower.axhline(0.0, color="black", linewidth=0.5)
@@ -256,8 +258,8 @@ def plot_wakeup(run, source, path):
     phases.plot(time, vectors["az"], color="tab:purple", linewidth=0.7, label="AZ")
     phases.plot(time, vectors["sh"], color="tab:brown", linewidth=0.7, label="SH")
     phases.set_ylabel("AZ, SH (V)", fontsize=8)
-    output.plot(time, vectors["vout"], color="tab:blue", linewidth=0.9, label="VOUT")
-    output.set_ylabel("VOUT (V)")
+    output.plot(time, vectors["result"], color="tab:blue", linewidth=0.9, label="VOUT - VOUT_REF")
+    output.set_ylabel("VOUT - VOUT_REF (V)")
     output.set_xlabel("time (us)")
     release, valid = run["release"] * 1e6, run["valid"] * 1e6
     for axes in (logic, phases, output):
@@ -302,11 +304,11 @@ def captions(parameters, fitted, transfer_source, ripple_source, wakeup_source):
     corners = ", ".join(fitted)
     phases = ", ".join(f"{phase:g}" for phase in RIPPLE_PHASES)
     return {
-        "transfer.png": "Held VOUT, and its error against each corner's best-fit line, over the judged conversions of "
+        "transfer.png": "Held VOUT - VOUT_REF, and its error against each corner's best-fit line, over the judged conversions of "
                         f"spec/linearity/tt, ss and ff; control and readout on transistors, {transfer_source}.",
         "noise.png": "Input-referred current noise density of each group of .noise generators and their total, "
                      f"a model estimate from {parameters.name} at {corners}; the sampled kT/C of the switches is not in it.",
-        "wakeup.png": "PD, VALID, AZ, SH and VOUT over the first PD release of spec/wakeup/tt; "
+        "wakeup.png": "PD, VALID, AZ, SH and VOUT - VOUT_REF over the first PD release of spec/wakeup/tt; "
                       f"whole channel on transistors, {wakeup_source}.",
         "ripple.png": f"Shift at 100 nA against ripple phase from spec/ripple/<corner>_ripple_phase_{{{phases}}} at tt, ss and ff; "
                       f"whole channel on transistors, {ripple_source}. The band is the model's shift at its worst phase "

@@ -52,11 +52,14 @@ def record(
             held += gain * output_shift[frame]
         hold = (time >= s2) & (time < s2 + 26 * PERIOD)
         vout[hold] = held
+    # the replica follower's level wanders with temperature, and VOUT moves with it
+    vout_ref = 1.9 + 0.05 * np.sin(2 * np.pi * time / (7 * FRAME))
     return {
         "time": time,
         "v(xdut.xreadout.az)": az,
         "v(xdut.xreadout.sh)": sh,
-        "v(vout)": vout,
+        "v(vout)": vout + vout_ref,
+        "v(vout_ref)": vout_ref,
         "i(v.xreplica.vreplica)": current,
         "i(vwe_sense)": pin_current,
         "v(valid)": np.where(time > start - PERIOD, 1.2, 0.0),

@@ -164,14 +164,14 @@ def test_a_frame_held_through_over_range_gives_no_conversion(tmp_path):
         time,
         vectors["v(xdut.xreadout.az)"],
         vectors["v(xdut.xreadout.sh)"],
-        vectors["v(vout)"],
+        vectors["v(vout)"] - vectors["v(vout_ref)"],
         vectors["i(v.xreplica.vreplica)"],
     )
     full = measure.extract(
         time,
         vectors["v(xdut.xreadout.az)"],
         record(ramp)["v(xdut.xreadout.sh)"],
-        vectors["v(vout)"],
+        vectors["v(vout)"] - vectors["v(vout_ref)"],
         vectors["i(v.xreplica.vreplica)"],
     )
     assert len(conversions) == len(full) - 1
@@ -182,7 +182,7 @@ def test_a_window_ended_early_by_over_range_gives_no_conversion(tmp_path):
     time = vectors["time"]
     cut = (time >= START + 5 * FRAME + 29 * PERIOD) & (time < START + 6 * FRAME)
     sh = np.where(cut, 0.0, vectors["v(xdut.xreadout.sh)"])
-    arguments = (vectors["v(vout)"], vectors["i(v.xreplica.vreplica)"])
+    arguments = (vectors["v(vout)"] - vectors["v(vout_ref)"], vectors["i(v.xreplica.vreplica)"])
     conversions = measure.extract(time, vectors["v(xdut.xreadout.az)"], sh, *arguments)
     full = measure.extract(time, vectors["v(xdut.xreadout.az)"], vectors["v(xdut.xreadout.sh)"], *arguments)
     assert len(conversions) == len(full) - 1

@@ -13,9 +13,9 @@ CELLS = "* The cells of bench {bench}\n* indigo_integrator_core, extracted by Ma
 def linearity_log(corner):
     lines = []
     for index, current in enumerate(np.linspace(-500.0, 500.0, 9)):
-        vout = 2.04 - 0.76e-3 * current
+        vout = 0.14 - 0.76e-3 * current
         kind = "settling" if index % 3 == 0 else "judged"
-        lines.append(f"conversion {index}: S1 {57.192 + 10 * index:.3f} us, {current:+.2f} nA, VOUT {vout:.5f} V, "
+        lines.append(f"conversion {index}: S1 {57.192 + 10 * index:.3f} us, {current:+.2f} nA, VOUT-VOUT_REF {vout:.5f} V, "
                      f"error {0.001 * (index - 4):+.3f} %FS, {kind}")
     lines += [
         "window at S1 57.192 us dropped: settling after the command's corner at 54.700 us",
@@ -41,7 +41,8 @@ def wakeup_vectors():
         "time": time,
         "v(pd)": np.where((time < 1e-6) | (time > 16e-6), 1.2, 0.0),
         "v(valid)": np.where((time > 10e-6) & (time < 16e-6), 1.2, 0.0),
-        "v(vout)": np.where(time > 8e-6, 1.65, 0.9),
+        "v(vout)": np.where(time > 8e-6, 1.65, 0.9) + 1.9,
+        "v(vout_ref)": np.full_like(time, 1.9),
         "v(xdut.xreadout.az)": np.where(tick < 16, 3.3, 0.0),
         "v(xdut.xreadout.sh)": np.where(tick >= 26, 3.3, 0.0),
     }
@@ -108,7 +109,7 @@ def test_missing_run_folder_fails(run, capsys):
 def test_garbled_post_log_line_fails(run, capsys):
     build, path, output = run
     log = build / "spec" / "linearity" / "ss" / "post.log"
-    log.write_text(log.read_text().replace("VOUT 2.0", "VOUT two", 1))
+    log.write_text(log.read_text().replace("VOUT-VOUT_REF 0.", "VOUT-VOUT_REF two", 1))
     assert plots.main([str(build), str(output), "--parameters", str(path)]) == 1
     assert "unparsed line" in capsys.readouterr().err
 

@@ -7,12 +7,13 @@ from synthetic import FRAME, PERIOD, write
 from test_ripple_wakeup import wakeup_record
 
 
-def ramp_record(level_time, first_errors=(0.0, 0.0), bias_ok_time=0.0):
-    """The wake-up record, with AVDD stepping to its final level and BIAS_OK rising at the given times."""
+def ramp_record(level_time, first_errors=(0.0, 0.0), bias_ok_time=0.0, avdd_ok_time=0.0):
+    """The wake-up record, with AVDD stepping to its final level and BIAS_OK and AVDD_OK rising at the given times."""
     vectors, release = wakeup_record(first_errors)
     time = vectors["time"]
     vectors["v(avdd)"] = np.where(time < level_time, 2.5, 3.3)
     vectors["v(xdut.xcontrol.bias_ok)"] = np.where(time < bias_ok_time, 0.0, 1.2)
+    vectors["v(xdut.xcontrol.avdd_ok)"] = np.where(time < avdd_ok_time, 0.0, 1.2)
     return vectors, release
 
 
@@ -54,22 +55,23 @@ def test_level_between_valid_intervals_waits_for_the_next_one(tmp_path):
     assert wakes[0]["delay"] == pytest.approx(3 * PERIOD, abs=PERIOD / 4)
 
 
-def test_valid_rising_before_bias_ok_is_counted(tmp_path, capsys):
+@pytest.mark.parametrize("flag", ["v(xdut.xcontrol.bias_ok)", "v(xdut.xcontrol.avdd_ok)"])
+def test_valid_rising_before_a_supply_flag_is_counted(tmp_path, capsys, flag):
     vectors, release = ramp_record(0.0)
     late = first_valid(vectors, release) + FRAME / 2
-    vectors["v(xdut.xcontrol.bias_ok)"] = np.where(vectors["time"] < late, 0.0, 1.2)
+    vectors[flag] = np.where(vectors["time"] < late, 0.0, 1.2)
     vectors["v(avdd)"] = np.where(vectors["time"] < release[0] + 1e-6, 2.5, 3.3)
-    path = write(tmp_path / "unbiased.raw", vectors)
+    path = write(tmp_path / "unready.raw", vectors)
     measure.wakeup_ramp(path)
-    assert "valid_without_bias_ok = 1\n" in capsys.readouterr().out
+    assert "valid_without_supplies = 1\n" in capsys.readouterr().out
 
 
-def test_bias_ok_first_counts_nothing(tmp_path, capsys):
+def test_both_flags_first_count_nothing(tmp_path, capsys):
     vectors, release = ramp_record(0.0)
     vectors["v(avdd)"] = np.where(vectors["time"] < release[0] + 1e-6, 2.5, 3.3)
     path = write(tmp_path / "ordered.raw", vectors)
     measure.wakeup_ramp(path)
-    assert "valid_without_bias_ok = 0\n" in capsys.readouterr().out
+    assert "valid_without_supplies = 0\n" in capsys.readouterr().out
 
 
 def test_avdd_short_of_its_level_fails(tmp_path):
