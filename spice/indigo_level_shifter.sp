@@ -15,9 +15,9 @@ xmnb nb inb vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ; overpowers xmpb with 1.08 v
 * conducts only into xmna while in is high. Once dvdd falls it lifts na, and
 * xmk, on from na, takes nb down, so the latch settles as for in low.
 xml1 l1 l1 avdd avdd sg13_hv_pmos w=0.3u l=10u ; diode, takes a vgs off the pull-up
-xml2 l2 l2 l1 avdd sg13_hv_pmos w=0.3u l=10u ; second diode, under 2 na at ff with dvdd up
+xml2 l2 l2 l1 avdd sg13_hv_pmos w=0.3u l=10u ; second diode, about 2 na at ff 3.6 v with dvdd up
 xmu na dvdd l2 avdd sg13_hv_pmos w=0.3u l=10u ; about 1 na at ss 3 v once dvdd is gone
-xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; beats xmpb once na is halfway up
+xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; takes nb down against xmpb as na rises, and helps it fall with dvdd up
 
 * power-up preset: na is coupled to avdd, so out comes up low at once when
 * avdd rises before dvdd
