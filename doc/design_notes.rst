@@ -593,6 +593,19 @@ One supply-loss stack for both latch nodes drew 0.5 uA.
    for each shifter at tt in an operating point. Each pull-up now has its
    own stack.
 
+A lost DVDD closed the PMOS half of every switch.
+   The two supply-loss pull-ups lifted both latch nodes, so out and outb
+   both fell, and every transmission gate, the CE switch and RST among them,
+   conducted through its PMOS. The pull-up now acts on na alone, and an NMOS
+   with its gate on na takes nb down, so the latch settles as it does for
+   in low: out low and outb high, every switch open. The stack and the
+   preset capacitor of nb went with it, which leaves 14 transistors and one
+   capacitor. In ``level_shifter`` (``signoff sim``, schematic, tt, ss and
+   ff at AVDD 3.0 and 3.6 V) out stays within 0.01 mV of VSS and outb within
+   0.31 mV of AVDD after a DVDD loss from either state and after AVDD ramps
+   with DVDD absent, the slowest edge into 50 fF is 2.37 ns at ss 3.0 V
+   (2.77 ns before) and two shifters draw at most 2.3 nA.
+
 VALID rose with AVDD at 2.5 V during a 1 ms ramp.
    In ``wakeup_ramp`` at tt (``signoff sim``, schematic), with PD released
    before the ramp, BIAS_OK rose at 721 us with AVDD at 2.38 V and the first

@@ -267,11 +267,13 @@ test or run that now covers it.
      - The level shifter's own design corner was never run, and a shifter
        whose input was high kept its output high when DVDD was lost.
      - moderate
-     - Weak pull-ups, gated by DVDD, lift both latch nodes when DVDD is
-       lost, so both outputs go low.
+     - A weak pull-up, gated by DVDD, lifts a latch node when DVDD is lost.
+       It first took both outputs low, which M2 below corrects to out low
+       and outb high.
      - Rows ``level_shifter_delay``, ``level_shifter_swing`` and
-       ``level_shifter_supply_loss`` at AVDD 3.0 and 3.6 V at every corner,
-       which holds the ss, 3.6 V, 1.08 V and 0 C crossing.
+       ``level_shifter_lost_out``, ``_lost_outb``, ``_ramp_out`` and
+       ``_ramp_outb`` at AVDD 3.0 and 3.6 V at every corner, which holds the
+       ss, 3.6 V, 1.08 V and 0 C crossing.
    * - L9
      - The wake-up bench shorted the double layer while PD was asserted,
        so a PD shorter than Rct Cdl was never run.
