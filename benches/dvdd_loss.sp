@@ -7,20 +7,21 @@ indigo-redox losing DVDD while it converts: AVDD current, switch drives and CE c
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-* supplies; DVDD falls to 0 V over 1 us while the channel converts
+* supplies, ripple on AVDD through 1 ohm and 1 nH; DVDD falls to 0 V over 1 us while the
+* channel converts
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
-rsupply avdd_source avdd_wire 1
+vripple avdd_ripple avdd_source pulse(-15m 15m 0 1n 1n {0.5/3.3e6-1n} {1/3.3e6})
+rsupply avdd_ripple avdd_wire 1
 lsupply avdd_wire avdd 1n
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd} 55u {dvdd} 56u 0)
 rdvdd dvdd_source dvdd 1
 
-* the clock and PD come from logic on the same 1.2 V supply, so they fall with it
-vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n {0.5/3.2e6-1n} {1/3.2e6})
-bclock clock_gated 0 v=v(clock_source)*v(dvdd)/{dvdd}
-rclock clock_gated clk 50
+* the clock comes from logic on the same 1.2 V supply, so its last pulse ends as DVDD
+* starts to fall; PD is already low
+vclock clock_source 0 pulse(0 {dvdd} 0 1n 1n {0.5/3.2e6-1n} {1/3.2e6} 176)
+rclock clock_source clk 50
 vpd pd_source 0 pwl(0 0 0.5u {dvdd} 1u {dvdd} 1.001u 0)
-bpd pd_gated 0 v=v(pd_source)*v(dvdd)/{dvdd}
-rpd pd_gated pd 50
+rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 

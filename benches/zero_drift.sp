@@ -5,7 +5,7 @@ zero drift: readout at zero current, then 400 nA for its gain, at one temperatur
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=69.7u
+.param record_start=53.5u
 .param level=30u
 .param step={level*0.125e3}
 
@@ -23,7 +23,8 @@ rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
-* zero current from the first VALID on, then 400 nA through Cdl
+* zero current from the first VALID on, then 400 nA through Cdl from four ticks after
+* the second S2, so that one conversion at each level is judged
 vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 {record_start} 1.25 {record_start+level} {1.25+3.2*step})
 rvsrc vsrc_source vsrc 1k
 bcounter ce 0 v=2*v(vref_source)-v(vsrc_source)
@@ -45,14 +46,16 @@ xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
 xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
 xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4 klu
+* Without ripple the run stopped with timestep too small as the CDS amplifier started,
+* at 3.1 to 3.3 us, with 100 ns and with 20 ns steps; reltol 1e-4 passes (design notes).
 .control
 set num_threads=1
 set xtrtol=7
 set filetype=ascii
 option temp=$TEMPERATURE
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica)
-tran 20n 107.5u 0 100n
+tran 20n 80.5u 0 100n
 write zero_drift.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica)
 .endc
 .end

@@ -54,6 +54,16 @@ xmo4 ib_int no vss vss sg13_hv_nmos w=4u l=4u ; copy of xmno
 xmo5 ib_cds no vss vss sg13_hv_nmos w=4u l=4u ; copy of xmno
 xmo6 ib_sh no vss vss sg13_hv_nmos w=4u l=4u ; copy of xmno
 
+* output clamps
+* Each load's diode would otherwise float down from AVDD once the bias stops, and
+* its block drew microamperes for a hundred microseconds after a loss of DVDD.
+xmcl1 ib_ctrl en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+xmcl2 ib_re en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+xmcl3 ib_vsrc en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+xmcl4 ib_int en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+xmcl5 ib_cds en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+xmcl6 ib_sh en avdd avdd sg13_hv_pmos w=1u l=0.45u ; switch, short and narrow
+
 * ready timer
 xmpt tm pc avdd avdd sg13_hv_pmos w=1.6u l=4u ; a fifth of xmpc, 1 ua
 xct tm vss cap_cmim w=18.26u l=18.26u ; 0.5 pf, trips about 1.2 us after the start

@@ -117,11 +117,16 @@ module indigo_seq_tb;
   // first rise of each output in periods from the release of PD, printed for the datasheet
   int release_cycle = -1;
   int first_rise[7] = '{-1, -1, -1, -1, -1, -1, -1};
+  int first_rst_fall = -1;
+  int first_sh_fall = -1;
   always @(posedge clk) begin
     #1;
-    if (release_cycle >= 0)
+    if (release_cycle >= 0) begin
       for (int index = 0; index < 7; index++)
         if (outputs[index] && first_rise[index] < 0) first_rise[index] = cycle - release_cycle;
+      if (first_rise[2] >= 0 && !rst && first_rst_fall < 0) first_rst_fall = cycle - release_cycle;
+      if (first_rise[5] >= 0 && !sh && first_sh_fall < 0) first_sh_fall = cycle - release_cycle;
+    end
   end
 
   // Outputs expected k periods after LOOP rose, from the timing package:
@@ -215,7 +220,8 @@ module indigo_seq_tb;
     $display("wake_bias_en_tick = %0d", first_rise[0]);
     $display("wake_loop_tick = %0d", first_rise[1]);
     $display("wake_rst_tick = %0d", first_rise[2]);
-    $display("wake_sh_tick = %0d", first_rise[5]);
+    $display("wake_rst_open_tick = %0d", first_rst_fall);
+    $display("wake_first_s2_tick = %0d", first_sh_fall);
     $display("wake_valid_tick = %0d", first_rise[6]);
     wait_cycles(100);
 
