@@ -146,10 +146,100 @@ conditions and the mismatch samples were not run at the crossings.
      - 22.4
      - 19.4
      - 17.9
+   * - supply_monitor trip_rise_v
+     - 2.75 to 2.95
+     - 2.861
+     - 2.860
+     - 2.861
+     - 2.860
+     - 2.861
+     - 2.862
+   * - supply_monitor hysteresis_mv
+     - 50 min
+     - 90.4
+     - 89.8
+     - 92.0
+     - 89.6
+     - 89.2
+     - 92.5
+   * - supply_monitor current_ua
+     - 10
+     - 2.08
+     - 2.41
+     - 3.29
+     - 1.98
+     - 2.45
+     - 2.64
+   * - supply_monitor off_current_na
+     - 10
+     - 0.071
+     - 0.043
+     - 0.0064
+     - 0.0090
+     - 0.071
+     - 0.059
+   * - supply_monitor ready_us
+     - 3
+     - 0.50
+     - 0.50
+     - 0.22
+     - 0.58
+     - 0.47
+     - 0.27
+   * - supply_monitor early_ok_v
+     - 0.1
+     - 2.7e-5
+     - 2.3e-5
+     - 1.7e-5
+     - 2.6e-5
+     - 3.0e-5
+     - 1.9e-5
+
+The supply monitor rows were run with the monitor as it stands, without the
+mismatch samples. Its falling trips at the crossings, in the order of the
+table, were 2.7702, 2.7698, 2.7694, 2.7706, 2.7713 and 2.7690 V.
+
+The level shifter's own design crossing (ss, AVDD 3.6 V, 0 C, wcs passives,
+DVDD 1.08 V) is the ss corner of the ``level_shifter`` rows at vdd = 3.6.
+The figures below are that run (``signoff sim signoff/indigo_redox.toml
+level_shifter --corner ss``, schematic) of the shifter with its DVDD-loss
+detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level_shifter figure
+     - Limit
+     - ss, 3.6 V, 0 C, 1.08 V
+   * - delay_ns, slowest edge into 50 fF (out falling)
+     - 3
+     - 2.324
+   * - swing_pct
+     - 99 min
+     - 100
+   * - lost_out_mv, out after DVDD is lost, either input state
+     - 300
+     - 0.0
+   * - lost_outb_drop_mv, AVDD less outb after DVDD is lost
+     - 300
+     - 0.0
+   * - ramp_out_mv, out after AVDD ramps with DVDD absent
+     - 300
+     - 0.0087
+   * - ramp_outb_drop_mv, AVDD less outb after that ramp
+     - 300
+     - 0.306
+   * - t_safe_us, DVDD loss to every output within 10% of its safe rail
+     - reported
+     - 0.366
+   * - static_na, two shifters with DVDD present, one in each state
+     - reported
+     - 0.069
 
 The cds_loop row was run again after the CDS amplifier gained its own
 output capacitance, with the bench that holds the macro's switch states. The
 other rows were run before that change, which touched only the CDS amplifier.
 
 The whole-channel benches (channel, channel_typ, linearity, ripple, wakeup,
-powerdown) were not run at the crossings.
+powerdown, dvdd_absent, dvdd_loss, wakeup_ramp, zero_drift) were not run at
+the crossings.

@@ -596,15 +596,24 @@ One supply-loss stack for both latch nodes drew 0.5 uA.
 A lost DVDD closed the PMOS half of every switch.
    The two supply-loss pull-ups lifted both latch nodes, so out and outb
    both fell, and every transmission gate, the CE switch and RST among them,
-   conducted through its PMOS. The pull-up now acts on na alone, and an NMOS
-   with its gate on na takes nb down, so the latch settles as it does for
-   in low: out low and outb high, every switch open. The stack and the
-   preset capacitor of nb went with it, which leaves 14 transistors and one
-   capacitor. In ``level_shifter`` (``signoff sim``, schematic, tt, ss and
-   ff at AVDD 3.0 and 3.6 V) out stays within 0.01 mV of VSS and outb within
-   0.31 mV of AVDD after a DVDD loss from either state and after AVDD ramps
-   with DVDD absent, the slowest edge into 50 fF is 2.37 ns at ss 3.0 V
-   (2.77 ns before) and two shifters draw at most 2.3 nA.
+   conducted through its PMOS. The pull-up first moved to na alone, with an
+   NMOS on na that takes nb down, so that the latch settles as it does for
+   in low: out low and outb high, every switch open.
+
+The shifter took up to 58 us to reach its safe state.
+   The nanoampere pull-up had to lift na, some 60 fF with the preset
+   capacitor and the output stage, and in the whole channel, where the kit
+   buffers that drive the inputs sit near 0.1 V once DVDD is gone, the bias
+   and loop shifters were still on 4 us after the loss. The pull-up now
+   lifts a node of its own, det, which an NMOS on DVDD holds low while DVDD
+   is present, and det turns on an NMOS that takes nb down. In
+   ``level_shifter`` (``signoff sim``, schematic, tt, ss and ff at AVDD 3.0
+   and 3.6 V) every output is within a tenth of its safe rail 0.04 to
+   0.56 us after DVDD falls, out stays within 0.01 mV of VSS and outb
+   within 0.31 mV of AVDD after the loss from either state and after AVDD
+   ramps with DVDD absent, the slowest edge into 50 fF is 2.38 ns at ss
+   3.0 V (2.77 ns before) and two shifters draw at most 3.9 nA with DVDD
+   present. The shifter has 16 transistors and one capacitor.
 
 VALID rose with AVDD at 2.5 V during a 1 ms ramp.
    In ``wakeup_ramp`` at tt (``signoff sim``, schematic), with PD released
@@ -652,6 +661,46 @@ VALID rose with AVDD at 2.5 V during a 1 ms ramp.
 Sample-and-hold flatness of 0.076% at ss.
    The 80 um follower left its current source little headroom at the top of
    the swing. A 120 um follower gives 0.047%.
+
+Supply monitor and output zero
+------------------------------
+
+The supply monitor drew about 50 uA while off.
+   Its comparator output was first held at AVDD with en low, which drove the
+   pair's output branch into the mirror. It is now held at DVDD, and the
+   ``supply_monitor`` bench reads at most 0.071 nA with en low at the
+   corners (``signoff sim``, schematic).
+
+AVDD_OK rose while AVDD was far below the trip.
+   On the slow ramp it went high at AVDD 0.5 to 0.7 V, and again during a
+   1 us ramp, because the output stage's load lifted its node with AVDD
+   while the weak tail could not yet hold the comparator output. The load
+   is now fed from the tail through a PMOS with VREF on its gate, so it
+   conducts only where the pair already holds the output, and
+   ``early_ok_v`` reads at most 30 uV at the corners and crossings.
+
+A mismatch sample of the monitor bench stopped at the falling trip.
+   With steps of up to 1 us, one of 40 fixed seeds stopped with "timestep
+   too small" as AVDD_OK fell. The bench caps the step at 0.25 us, and its
+   31 runs at tt took under 2 minutes.
+
+The output zero was a PMOS Vsg.
+   VOUT at zero current moved with the follower's Vsg over process and
+   temperature. A replica follower, a quarter of the hold follower finger
+   for finger, with its gate on VREF, gives VOUT_REF, and the result is
+   VOUT - VOUT_REF. ``sample_hold_dc`` reads the pair's offset within a few
+   nV at each corner, 1.32 mV rms over 30 mismatch samples at tt, and a move
+   between 0 and 85 C of about 5 nV (0.095 mV rms over the samples), while
+   VOUT alone moves by about 80 mV. The replica adds 12.5 uA.
+
+Runs without supply ripple stopped as the CDS amplifier started.
+   The zero-drift deck, which has no ripple, stopped with "timestep too
+   small" 3.1 to 3.3 us into the run at 85 C with 100 ns steps and at 0 C
+   with 20 ns steps, as the CDS amplifier's internal nodes swung by a volt
+   in 100 ns. The ripple decks take short steps throughout and had never
+   stopped there. The deck now runs at reltol 1e-4, which passed at 0 and
+   85 C at tt, and it was shortened to one judged conversion at each level
+   (80.5 us).
 
 Benches
 -------

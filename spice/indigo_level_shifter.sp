@@ -11,13 +11,15 @@ xmna na in vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ; overpowers xmpa with 1.08 v 
 xmnb nb inb vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ; overpowers xmpb with 1.08 v at ss 0 c
 
 * safe state: na high and nb low, so out low and outb high, as with in low
-* With dvdd present the pull-up sits below threshold behind its two diodes, and
-* conducts only into xmna while in is high. Once dvdd falls it lifts na, and
-* xmk, on from na, takes nb down, so the latch settles as for in low.
+* With dvdd present xmd holds det low and the pull-up's nanoampere runs into it.
+* Once dvdd falls the pull-up lifts det, a node of a few femtofarads, within
+* microseconds, and xmr takes nb down, so the latch settles as for in low.
 xml1 l1 l1 avdd avdd sg13_hv_pmos w=0.3u l=10u ; diode, takes a vgs off the pull-up
 xml2 l2 l2 l1 avdd sg13_hv_pmos w=0.3u l=10u ; second diode, about 2 na at ff 3.6 v with dvdd up
-xmu na dvdd l2 avdd sg13_hv_pmos w=0.3u l=10u ; about 1 na at ss 3 v once dvdd is gone
-xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; takes nb down against xmpb as na rises, and helps it fall with dvdd up
+xmu det dvdd l2 avdd sg13_hv_pmos w=0.3u l=10u ; about 1 na at ss 3 v once dvdd is gone
+xmd det dvdd vss vss sg13_hv_nmos w=0.3u l=1u ; on from 1.08 v, sinks the pull-up
+xmr nb det vss vss sg13_hv_nmos w=1u l=0.45u ; beats xmpb once det is a vth up
+xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; holds nb down as na rises, and helps it fall with dvdd up
 
 * power-up preset: na is coupled to avdd, so out comes up low at once when
 * avdd rises before dvdd
