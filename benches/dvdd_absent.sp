@@ -1,4 +1,4 @@
-indigo-redox with AVDD up and DVDD absent: AVDD current, switch drives and CE leakage
+indigo-redox with AVDD up and DVDD absent: AVDD current, switch drives and CE pin leakage
 .include spice/indigo_redox.sp
 .include spice/indigo_control.sp
 .include spice/indigo_potentiostat.sp
@@ -25,24 +25,26 @@ rvref vref_source vref 1k
 vvsrc vsrc_source 0 pwl(0 0 5u 1.25)
 rvsrc vsrc_source vsrc 1k
 
-* CE forced to VREF, then 0.5 V above it and 0.5 V below; the cell joins RE and WE to it
-vce ce 0 pwl(0 0 5u 1.25 20u 1.25 20.1u 1.75 40u 1.75 40.1u 0.75)
+* CE forced to VREF, then 0.5 V above it and 0.5 V below, through a sense source of its
+* own, so that the cell's current into WE is not counted; the cell joins RE to it
+vce ce_drive 0 pwl(0 0 5u 1.25 20u 1.25 20.1u 1.75 40u 1.75 40.1u 0.75)
+vce_sense ce_drive ce 0
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
-xcell ce re we randles_cell cdl=1n
+xcell ce_drive re we randles_cell cdl=1n
 cvout vout 0 5p
 cvout_ref vout_ref 0 5p
 
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-save i(vavdd) i(vce) v(avdd) v(xdut.bias_en) v(xdut.bias_enb) v(xdut.xpotentiostat.loop) v(xdut.xpotentiostat.loopb)
+save i(vavdd) i(vce_sense) v(avdd) v(xdut.bias_en) v(xdut.bias_enb) v(xdut.xpotentiostat.loop) v(xdut.xpotentiostat.loopb)
 + v(xdut.xreadout.rst) v(xdut.xreadout.rstb) v(xdut.xreadout.park) v(xdut.xreadout.parkb)
 + v(xdut.xreadout.az) v(xdut.xreadout.azb) v(xdut.xreadout.sh) v(xdut.xreadout.shb)
 tran 10n 60u 0 200n
 
 meas tran iavdd avg i(vavdd) from=15u to=20u
-meas tran ice_above avg i(vce) from=35u to=40u
-meas tran ice_below avg i(vce) from=55u to=60u
+meas tran ice_above avg i(vce_sense) from=35u to=40u
+meas tran ice_below avg i(vce_sense) from=55u to=60u
 let avdd_level = v(avdd)[length(v(avdd))-1]
 
 * every shifter's enable and complement at the end of the run

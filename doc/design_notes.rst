@@ -615,6 +615,17 @@ The shifter took up to 58 us to reach its safe state.
    3.0 V (2.77 ns before) and two shifters draw at most 3.9 nA with DVDD
    present. The shifter has 16 transistors and one capacitor.
 
+The whole channel stopped 76 ns into its run with the new shifter.
+   As AVDD and DVDD start from zero, det had no path but the leakage of two
+   off transistors and stopped the solver with "timestep too small". A 2 fF
+   capacitor from AVDD gives it one, and costs the safe state up to 3 us at
+   ss 3.0 V (0.56 us without it); a 6 fF capacitor took 9.9 us.
+
+The DVDD-absent bench read 11.8 nA of CE leakage at ff.
+   CE and the cell were forced from one source, so the current through Rct
+   into WE, which leaks at 85 C, was counted as CE's. The CE pin now has a
+   sense source of its own and reads 0.47 nA at ff.
+
 VALID rose with AVDD at 2.5 V during a 1 ms ramp.
    In ``wakeup_ramp`` at tt (``signoff sim``, schematic), with PD released
    before the ramp, BIAS_OK rose at 721 us with AVDD at 2.38 V and the first
