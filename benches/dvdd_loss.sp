@@ -36,13 +36,16 @@ cvout vout 0 5p
 cvout_ref vout_ref 0 5p
 
 .options method=gear reltol=1e-3 klu
+* As DVDD collapsed the run stopped with timestep too small at 100 ns steps, at reltol
+* 1e-4, with gmin 1e-10, with backward Euler and with a 1 Tohm shunt on every node;
+* 5 ns steps pass (design notes).
 .control
 set num_threads=1
 set xtrtol=7
 save i(vavdd) i(vce_sense) v(avdd) v(valid) v(xdut.bias_en) v(xdut.bias_enb) v(xdut.xpotentiostat.loop) v(xdut.xpotentiostat.loopb)
 + v(xdut.xreadout.rst) v(xdut.xreadout.rstb) v(xdut.xreadout.park) v(xdut.xreadout.parkb)
 + v(xdut.xreadout.az) v(xdut.xreadout.azb) v(xdut.xreadout.sh) v(xdut.xreadout.shb)
-tran 20n 80u 0 100n
+tran 20n 80u 0 5n
 
 * the channel was converting when DVDD fell
 meas tran valid_before max v(valid) from=43u to=55u

@@ -36,7 +36,8 @@ Pins
    * - DVDD
      - supply
      - 1.08 to 1.32 V
-     - logic supply, up with PD high before PD is released
+     - logic supply; with DVDD absent every switch is open, CE is high
+       impedance and the bias is off
    * - VSS
      - ground
      - 0 V
@@ -65,6 +66,11 @@ Pins
      - output
      - AVDD
      - held output, falls as the current that leaves WE rises
+   * - VOUT_REF
+     - output
+     - AVDD
+     - zero-current level of VOUT from a replica of the hold follower; the
+       conversion result is VOUT - VOUT_REF
    * - CLK
      - input
      - DVDD
@@ -76,7 +82,8 @@ Pins
    * - VALID
      - output
      - DVDD
-     - high while VOUT holds a settled conversion
+     - high while VOUT holds a settled conversion, low while AVDD is out of
+       its range
 
 Conversion
 ----------
@@ -117,8 +124,12 @@ Wake-up
 -------
 
 PD clears the sequencer asynchronously. After PD is released the sequencer
-counts ticks of CLK and waits for the synchronised BIAS_OK of the bias
-before it closes the loop.
+raises BIAS_EN, which starts the bias and the AVDD supply monitor, counts
+ticks of CLK and waits for BIAS_OK and AVDD_OK, each through a two-flop
+synchroniser, before it closes the loop. The ticks below are the first
+rising edge of CLK after the release at which each output is high, as the
+sequencer testbench prints them (``make logic-bench``, ``wake_*_tick``)
+with both flags high from the start.
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +139,35 @@ before it closes the loop.
      - Outputs
      - Tick after PD release
      - Time
-   * - bias on
+   * - bias and supply monitor on
      - BIAS_EN
-     - 2
-     - 0.6 us
+     - 5
+     - 1.6 us
    * - loop closed, integrator in reset, Cin parked
      - LOOP, RST, AZ
-     - 16, and not before BIAS_OK
-     - 5 us
+     - 20, and not before BIAS_OK and AVDD_OK
+     - 6.3 us
    * - first conversion frame, RST opens at its tick 8
-     - conversions
-     - 64
-     - 20 us
+     - RST falls
+     - 76
+     - 23.8 us
    * - first CDS pair complete
      - S2
-     - 96
-     - 30 us
+     - 100
+     - 31.3 us
    * - second CDS pair complete
      - VALID
-     - 128
-     - 40 us
+     - 132
+     - 41.3 us
 
 VALID waits for the second pair, because the first conversion carries the
-tail of the cell's step from rest to E. DVDD must be up with PD high before
-PD is released, and PD must be held high until AVDD is within its range: in
-a 1 ms AVDD ramp with PD low the first VALID comes with AVDD at 2.60 V and
-its output is 25.4 %FS from its settled value (records, tt). If CLK stops
-during integration the integrator rails and WE is released.
+tail of the cell's step from rest to E. The supply monitor compares a
+divider of AVDD with VREF and holds AVDD_OK low below its trip, so PD may
+stay low while AVDD ramps. If BIAS_OK or AVDD_OK falls once the loop is
+closed, the loop and every switch open and VALID clears at the next ticks,
+with the bias left on, and the wake-up runs again from the loop closure
+once both are high. If CLK stops during integration the integrator rails
+and WE is released.
 
 .. image:: plots/wakeup.png
    :width: 80%

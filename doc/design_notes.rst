@@ -713,6 +713,25 @@ Runs without supply ripple stopped as the CDS amplifier started.
    85 C at tt, and it was shortened to one judged conversion at each level
    (80.5 us).
 
+The loss of DVDD stopped the whole channel.
+   With 100 ns steps, ``dvdd_loss`` stopped with "timestep too small" within
+   1 to 7 us of the fall of DVDD at tt: with reltol 1e-4, with gmin 1e-10,
+   with backward Euler, with a 1 Tohm shunt on every node and with DVDD
+   falling over 10 us instead of 1 us. The first shifter, whose safe state
+   took microseconds, had run through with the bias and the loop still on
+   4 us after the loss, and with AVDD drawing 7.3 uA 20 us after it. The
+   deck now caps the step at 5 ns, runs in about 6 minutes, and reads 44 nA
+   from AVDD and 0.05 nA at CE 20 us after the loss, every enable within
+   0.01 mV of VSS (run by hand at tt on the schematic, as ``signoff sim``
+   writes it).
+
+The channel drew microamperes for a hundred microseconds after the bias stopped.
+   Each block's reference diode floated down from AVDD once the bias sinks
+   stopped, and its mirrors conducted while it drifted: 10.8 uA 20 us after
+   a loss of DVDD and 1.1 uA 60 us after it at tt. The bias now clamps each
+   output to AVDD while en is low, and ``powerdown`` at ff reads 14.4 nA from
+   AVDD, 74.7 nA before (``signoff sim``, schematic).
+
 Benches
 -------
 
