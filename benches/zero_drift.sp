@@ -9,9 +9,11 @@ zero drift: readout at zero current, then 400 nA for its gain, at one temperatur
 .param level=30u
 .param step={level*0.125e3}
 
-* supplies and references rise from zero, so the operating point is the unpowered one
+* supplies and references rise from zero, so the operating point is the unpowered one;
+* ripple on AVDD as in the other readout benches
 vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
-rsupply avdd_source avdd_wire 1
+vripple avdd_ripple avdd_source pulse(-15m 15m 0 1n 1n {0.5/3.3e6-1n} {1/3.3e6})
+rsupply avdd_ripple avdd_wire 1
 lsupply avdd_wire avdd 1n
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})
 rdvdd dvdd_source dvdd 1
@@ -46,9 +48,7 @@ xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
 xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
 xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
-.options method=gear reltol=1e-4 klu
-* Without ripple the run stopped with timestep too small as the CDS amplifier started,
-* at 3.1 to 3.3 us, with 100 ns and with 20 ns steps; reltol 1e-4 passes (design notes).
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7

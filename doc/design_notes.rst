@@ -705,32 +705,19 @@ The output zero was a PMOS Vsg.
    VOUT alone moves by about 80 mV. The replica adds 12.5 uA.
 
 Runs without supply ripple stopped as the CDS amplifier started.
-   The zero-drift deck, which has no ripple, stopped with "timestep too
-   small" 3.1 to 3.3 us into the run at 85 C with 100 ns steps and at 0 C
-   with 20 ns steps, as the CDS amplifier's internal nodes swung by a volt
-   in 100 ns. The ripple decks take short steps throughout and had never
-   stopped there. The deck now runs at reltol 1e-4, which passed at 0 and
-   85 C at tt, and it was shortened to one judged conversion at each level
-   (80.5 us).
-
-The loss of DVDD stopped the whole channel.
-   With 100 ns steps, ``dvdd_loss`` stopped with "timestep too small" within
-   1 to 7 us of the fall of DVDD at tt: with reltol 1e-4, with gmin 1e-10,
-   with backward Euler, with a 1 Tohm shunt on every node and with DVDD
-   falling over 10 us instead of 1 us. The first shifter, whose safe state
-   took microseconds, had run through with the bias and the loop still on
-   4 us after the loss, and with AVDD drawing 7.3 uA 20 us after it. The
-   deck now caps the step at 5 ns, runs in about 6 minutes, and reads 44 nA
-   from AVDD and 0.05 nA at CE 20 us after the loss, every enable within
-   0.01 mV of VSS (run by hand at tt on the schematic, as ``signoff sim``
-   writes it).
-
-The channel drew microamperes for a hundred microseconds after the bias stopped.
-   Each block's reference diode floated down from AVDD once the bias sinks
-   stopped, and its mirrors conducted while it drifted: 10.8 uA 20 us after
-   a loss of DVDD and 1.1 uA 60 us after it at tt. The bias now clamps each
-   output to AVDD while en is low, and ``powerdown`` at ff reads 14.4 nA from
-   AVDD, 74.7 nA before (``signoff sim``, schematic).
+   The zero-drift deck first had no ripple on AVDD. It stopped with
+   "timestep too small" 3.1 to 3.3 us into the run, as the CDS amplifier's
+   internal nodes swung by a volt in 100 ns: at 85 C with 100 ns steps and
+   at 0 C with 20 ns steps (tt). At reltol 1e-4 it passed at tt and ss but
+   stopped at ff and 85 C at 72.5 us, as Cin parked during the 400 nA
+   level, with reltol 1e-4 alone, with a 1 Tohm shunt on every node, with
+   20 ns steps and without KLU. The ripple decks take short steps
+   throughout and had never stopped, so the deck now carries the same
+   ripple on AVDD as the other readout benches, at reltol 1e-3, and holds
+   one judged conversion at each level (80.5 us). The ripple moves the
+   zero by about -0.57 mV, and adds about 0.05 nA to its move between 0 and
+   85 C: at tt the move read 0.016 nA without ripple at reltol 1e-4 and
+   0.063 nA with it (``signoff sim``, schematic with the extracted core).
 
 Benches
 -------
