@@ -189,6 +189,125 @@ from an electrode left charged, the cell potential error is at most
 0.81 mV and the held output is within 0.40 %FS of its settled value from
 50 us after the command settles (step record, ss, ``doc/records.md``).
 
+Supply monitor and safe states
+------------------------------
+
+The supply monitor compares a divider of AVDD with VREF. It starts with the
+bias at BIAS_EN, holds AVDD_OK low until its own bias has settled, and
+draws only leakage while BIAS_EN is low. The sequencer closes the loop only
+once AVDD_OK and BIAS_OK are both high, so PD may stay low while AVDD
+ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 25 15
+
+   * - Figure
+     - Limit
+     - Value over the corners
+     - Source
+   * - rising trip
+     - 2.75 to 2.95 V
+     - @TRIP@
+     - transistors
+   * - rising trip, 30 mismatch samples at tt
+     - 2.75 to 2.95 V
+     - @TRIPMM@
+     - transistors
+   * - hysteresis
+     - 50 mV min
+     - @HYST@
+     - transistors
+   * - AVDD current, enabled
+     - 10 uA
+     - @MONI@
+     - transistors
+   * - BIAS_EN to AVDD_OK with AVDD in range
+     - 3 us
+     - @READY@
+     - transistors
+
+With AVDD ramped from zero over 100 us and PD low from the start, VALID
+comes @RAMPT@ us after AVDD is within 1% of its final level, and the first
+held output is within @RAMPE@ %FS of its settled value (``wakeup_ramp``,
+tt). @RAMP1M@
+
+With PD high or DVDD absent every switch is open, CE is high impedance, and
+the bias and the supply monitor are off. Each level shifter drives its
+enable (out) low and its complement (outb) high, so both halves of every
+transmission gate are off, and every shifted signal is an active-high
+enable. After a loss of DVDD with AVDD up, every shifter reaches that
+state within 0.04 to 3 us, the longest at ss and AVDD 3.0 V
+(``level_shifter``, t_safe_us). With DVDD absent the whole channel reads
+the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
+20 us after DVDD is removed while converting).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 25 15
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - AVDD current, DVDD absent
+     - 200 nA
+     - @ABSI@
+     - transistors
+   * - highest enable, DVDD absent
+     - 300 mV
+     - @ABSE@
+     - transistors
+   * - lowest complement below AVDD, DVDD absent
+     - 300 mV
+     - @ABSC@
+     - transistors
+   * - CE pin current, CE at VREF +- 0.5 V, DVDD absent
+     - 10 nA
+     - @ABSL@
+     - transistors
+   * - AVDD current 20 us after DVDD is lost while converting
+     - 200 nA
+     - @LOSI@
+     - transistors
+   * - CE current into the cell, the same moment
+     - 10 nA
+     - @LOSL@
+     - transistors
+
+Output zero
+-----------
+
+The result VOUT - VOUT_REF is zero at zero current but for the CDS
+stage's residual offset and charge injection, because VOUT_REF comes from a
+replica of the hold follower, a quarter of its width and current, with its
+gate on VREF. The replica adds 12.5 uA to the AVDD current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 25 15
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - zero of VOUT - VOUT_REF, readout at zero current with ripple
+     - none
+     - @ZERO@
+     - transistors
+   * - move of that zero from 0 to 85 C, referred to the input
+     - 2 nA
+     - @DRIFT@
+     - transistors
+   * - follower pair offset, 30 mismatch samples at tt
+     - none
+     - @PAIRMM@
+     - transistors
+   * - follower pair offset move from 0 to 85 C
+     - +-0.15 mV
+     - @PAIRMOVE@
+     - transistors
+
 Electrical characteristics
 --------------------------
 

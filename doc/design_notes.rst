@@ -719,6 +719,18 @@ Runs without supply ripple stopped as the CDS amplifier started.
    85 C: at tt the move read 0.016 nA without ripple at reltol 1e-4 and
    0.063 nA with it (``signoff sim``, schematic with the extracted core).
 
+The held output at the first VALID of a 1 ms AVDD ramp read 1.64 %FS.
+   With the supply monitor the first VALID came with AVDD at 2.985 V, not at
+   2.60 V, and the first held output read 1.64 %FS from the settled one
+   against 25.4 %FS before (``signoff sim records/indigo_redox_records.toml
+   wakeup_ramp --corner tt --at ramp=1m`` on the sources of commit a65f8aa,
+   schematic with the extracted core). The output held while AVDD still
+   rises at 3.3 mV/us carries part of the ramp, and the channel needs about
+   2.97 V at tt for 1% while ramping, above the 2.95 V at which the
+   monitor's trip window ends. The 100 us ramp in CI ends before the first
+   VALID and reads within 1%. This is the first attempt on this row with a
+   circuit change; the row stays open.
+
 Benches
 -------
 

@@ -84,16 +84,9 @@ module indigo_seq #(
       frames       <= '0;
       overflow     <= 1'b0;
       overflow_reset <= 1'b0;
-    end else if (!enabled) begin
-      wake_count   <= '0;
-      running      <= 1'b0;
-      settle_count <= '0;
-      converting   <= 1'b0;
-      tick         <= '0;
-      frames       <= '0;
-      overflow     <= 1'b0;
-      overflow_reset <= 1'b0;
-    end else if (supply_lost) begin
+    end else if (!enabled || supply_lost) begin
+      // a lost supply flag keeps the count at LoopTick, so BIAS_EN stays high
+      if (!enabled) wake_count <= '0;
       running      <= 1'b0;
       settle_count <= '0;
       converting   <= 1'b0;

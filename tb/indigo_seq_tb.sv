@@ -195,6 +195,25 @@ module indigo_seq_tb;
     follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
   endtask
 
+  // one supply flag held low past LoopTick: BIAS_EN rises on time, the count waits,
+  // and the loop closes within a few periods of the flag
+  task automatic late_flag(input bit which, input string name);
+    int cycles;
+    restart(0.5);
+    if (which) bias_ok = 1'b1;
+    else avdd_ok = 1'b1;
+    wait_cycles(1);
+    pd = 1'b0;
+    wait_cycles(LoopTick + 4);
+    hold_waiting(80, name);
+    if (which) avdd_ok = 1'b1;
+    else bias_ok = 1'b1;
+    rise_after(Loop, 10, cycles);
+    if (cycles < 2 || cycles > 4) fail($sformatf("%s: LOOP %0d periods after the flag", name, cycles));
+    #1;
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
+  endtask
+
   initial begin
     // normal wake-up, supplies ready early, 50% duty
     restart(0.5);
@@ -235,36 +254,10 @@ module indigo_seq_tb;
     wait_cycles(300);
     if (windows < first_windows + 4) fail("no conversions at 30% duty");
 
-    // late BIAS_OK: BIAS_EN rises on time, the count waits at LoopTick
-    restart(0.5);
-    avdd_ok = 1'b1;
-    wait_cycles(1);
-    pd = 1'b0;
-    wait_cycles(LoopTick + 4);
-    hold_waiting(80, "late BIAS_OK");
-    bias_ok = 1'b1;
-    rise_after(Loop, 10, loop_cycles);
-    if (loop_cycles < 2 || loop_cycles > 4) fail($sformatf("LOOP %0d periods after a late BIAS_OK", loop_cycles));
-    #1;
-    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "late BIAS_OK");
-
-    // BIAS_OK lost while converting
+    // each flag late, then lost while converting
+    late_flag(1'b0, "late BIAS_OK");
     lose_flag(1'b0, "BIAS_OK lost");
-
-    // late AVDD_OK
-    restart(0.5);
-    bias_ok = 1'b1;
-    wait_cycles(1);
-    pd = 1'b0;
-    wait_cycles(LoopTick + 4);
-    hold_waiting(80, "late AVDD_OK");
-    avdd_ok = 1'b1;
-    rise_after(Loop, 10, loop_cycles);
-    if (loop_cycles < 2 || loop_cycles > 4) fail($sformatf("LOOP %0d periods after a late AVDD_OK", loop_cycles));
-    #1;
-    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, "late AVDD_OK");
-
-    // AVDD_OK lost while converting
+    late_flag(1'b1, "late AVDD_OK");
     lose_flag(1'b1, "AVDD_OK lost");
 
     // neither flag: BIAS_EN alone, for a long wait

@@ -20,6 +20,21 @@ sample-and-hold with a PMOS source follower. Full scale is ±500 nA at a
 Cin is parked on the CDS output while the integrator is reset, so its charge
 returns through the CDS amplifier and never through the VREF pin.
 
+The conversion result is VOUT - VOUT_REF. VOUT_REF comes from a replica of
+the hold follower, at the same current density, with its gate on VREF, so
+the follower's Vsg and its drift with process and temperature drop out of
+the result.
+
+A supply monitor compares a divider of AVDD with VREF and raises AVDD_OK
+above about 2.86 V, with about 90 mV of hysteresis. The sequencer raises
+BIAS_EN a few ticks after PD is released, which starts the bias and the
+monitor, and closes the loop only once BIAS_OK and AVDD_OK are both high.
+If either falls, the loop and every switch open and VALID clears, with the
+bias left on, and the wake-up runs again once both are back. With PD high
+or DVDD absent every switch is open, CE is high impedance and the bias and
+the monitor are off: each level shifter drives its enable low and its
+complement high within 3 us of the fall of DVDD.
+
 A current beyond full scale, such as the Cdl charge of a fast step of E,
 trips a window comparator on the integrator output at about 0.65 V from
 VREF. The sequencer then returns the readout to its reset state, where the
@@ -116,7 +131,7 @@ the currents, the noise and the area, with plots in `doc/plots/`.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | AVDD | supply | 3.0 to 3.6 V | analog supply |
-| DVDD | supply | 1.08 to 1.32 V | logic supply, up with PD high before PD is released |
+| DVDD | supply | 1.08 to 1.32 V | logic supply; without it every switch is open, CE is high impedance and the bias is off |
 | VSS | ground | 0 V | common ground |
 | CE | output | AVDD | counter electrode drive, high impedance until the loop is closed |
 | RE | input | AVDD | reference electrode sense |
@@ -124,9 +139,10 @@ the currents, the noise and the area, with plots in `doc/plots/`.
 | VSRC | input | AVDD | cell command, E = V(WE) - V(RE) = V(VSRC) - V(VREF) |
 | VREF | input | 1.25 V | external quiet reference, gates only |
 | VOUT | output | AVDD | held output, falls by about 0.76 mV for each nA that leaves WE |
+| VOUT_REF | output | AVDD | zero-current level of VOUT from a replica of the hold follower; the result is VOUT - VOUT_REF |
 | CLK | input | DVDD | 3.2 MHz master clock |
 | PD | input | DVDD | power-down, active high, also the sequencer reset |
-| VALID | output | DVDD | high while VOUT holds a settled conversion |
+| VALID | output | DVDD | high while VOUT holds a settled conversion, low while AVDD is out of its range |
 
 ## Commands
 
