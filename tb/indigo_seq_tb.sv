@@ -71,7 +71,7 @@ module indigo_seq_tb;
   always @(negedge sh) begin
     if (s1_cycle >= 0 && window_check) begin
       windows++;
-      if (cycle - s1_cycle != 16) fail($sformatf("window of %0d periods", cycle - s1_cycle));
+      if (cycle - s1_cycle != FrameTicks - SampleTick) fail($sformatf("window of %0d periods", cycle - s1_cycle));
     end
   end
 
@@ -244,7 +244,7 @@ module indigo_seq_tb;
     $display("wake_valid_tick = %0d", first_rise[6]);
     wait_cycles(100);
 
-    // skewed duty cycle keeps the window at SampleTick to FrameTicks periods
+    // skewed duty cycle keeps the window at FrameTicks - SampleTick periods
     restart(0.3);
     bias_ok = 1'b1;
     avdd_ok = 1'b1;
