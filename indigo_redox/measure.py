@@ -15,13 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile
+from . import rawfile, timing
 
 FULL_SCALE = 500e-9
-WINDOW = 16 / 3.2e6
-HOLD_DELAY = 24 / 3.2e6
+WINDOW = timing.WINDOW_TICKS / timing.CLOCK
+HOLD_DELAY = timing.HOLD_TICKS / timing.CLOCK
 HOLD_SETTLE = 300e-9
-CONVERSION = 32 / 3.2e6
+CONVERSION = timing.TICKS["FrameTicks"] / timing.CLOCK
 
 
 class MeasurementError(ValueError):

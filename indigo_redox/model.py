@@ -12,12 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
+from . import timing
+from .timing import TICKS, WINDOW_TICKS
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-CLOCK = 3.2e6
-CONVERSION_RATE = CLOCK / 32
-WINDOW = 16 / CLOCK
+CLOCK = timing.CLOCK
+CONVERSION_RATE = CLOCK / TICKS["FrameTicks"]
+WINDOW = WINDOW_TICKS / CLOCK
 BAND = (1.0, 100.0)
 FULL_SCALE = 500e-9
 
@@ -157,30 +160,30 @@ def sampled_current(charge, window=WINDOW, rate=CONVERSION_RATE):
 
 @dataclass(frozen=True)
 class Frame:
-    """Conversion timing, every event on a tick of the 32-tick frame."""
+    """Conversion timing, every event on a tick of the frame, as the timing package sets them."""
 
     rate: float = CONVERSION_RATE
 
     @property
     def tick(self):
-        return 1 / (32 * self.rate)
+        return 1 / (TICKS["FrameTicks"] * self.rate)
 
     @property
     def window(self):
-        return 16 * self.tick
+        return WINDOW_TICKS * self.tick
 
     @property
     def rst_open_to_s1(self):
-        return 8 * self.tick
+        return (TICKS["SampleTick"] - TICKS["ResetOpenTick"]) * self.tick
 
     @property
     def rst_close_to_s1(self):
-        return 14 * self.tick
+        return (TICKS["SampleTick"] - TICKS["ResetTick"]) * self.tick
 
     @property
     def ramp(self):
         """RST opening to S2, the integrator's whole excursion."""
-        return 24 * self.tick
+        return (TICKS["FrameTicks"] - TICKS["ResetOpenTick"]) * self.tick
 
 
 @dataclass(frozen=True)
@@ -354,16 +357,17 @@ def overrange_current(parameters, frame=Frame()):
 
 def slowest_rate(parameters):
     """Full scale must reach S2 inside the over-range trip, and a longer frame ramps further."""
-    return 24 / 32 * FULL_SCALE / (min(parameters.trip_high_v, parameters.trip_low_v) * parameters.cint)
+    ramp_share = (TICKS["FrameTicks"] - TICKS["ResetOpenTick"]) / TICKS["FrameTicks"]
+    return ramp_share * FULL_SCALE / (min(parameters.trip_high_v, parameters.trip_low_v) * parameters.cint)
 
 
 def check_frame(parameters, rate):
-    fastest = FASTEST_CLOCK / 32
+    fastest = FASTEST_CLOCK / TICKS["FrameTicks"]
     slowest = slowest_rate(parameters)
     if not np.isfinite(rate) or rate <= 0:
         raise ModelError(f"conversion rate {rate:g} Hz is not a rate")
     if rate > fastest:
-        raise ModelError(f"{rate:g} Hz needs a {32 * rate / 1e6:g} MHz clock; the sequencer is timed up to {FASTEST_CLOCK / 1e6:g} MHz, so at most {fastest / 1e3:g} kHz")
+        raise ModelError(f"{rate:g} Hz needs a {TICKS['FrameTicks'] * rate / 1e6:g} MHz clock; the sequencer is timed up to {FASTEST_CLOCK / 1e6:g} MHz, so at most {fastest / 1e3:g} kHz")
     if rate < slowest:
         raise ModelError(f"at {rate:g} Hz full scale ramps the integrator past its over-range trip; the frame holds full scale from {slowest / 1e3:.1f} kHz at {parameters.corner}")
 
