@@ -26,7 +26,10 @@ vgate_0 gate_0 0 pwl(0 0 {record_start+clean} 0 {record_start+clean+1n} 1 {recor
 vgate_1 gate_1 0 pwl(0 0 {record_start+clean+segment} 0 {record_start+clean+segment+1n} 1 {record_start+clean+2*segment} 1 {record_start+clean+2*segment+1n} 0)
 vgate_2 gate_2 0 pwl(0 0 {record_start+clean+2*segment} 0 {record_start+clean+2*segment+1n} 1 {record_start+clean+3*segment} 1 {record_start+clean+3*segment+1n} 0)
 vgate_3 gate_3 0 pwl(0 0 {record_start+clean+3*segment} 0 {record_start+clean+3*segment+1n} 1)
-bripple avdd_ripple avdd_source v=v(gate_0)*v(square_0)+v(gate_1)*v(square_1)+v(gate_2)*v(square_2)+v(gate_3)*v(square_3)
+* the logic's ripple runs through the wake-up too and stops at the record's start; without
+* it the solver stopped with timestep too small as the CDS amplifier started (design notes)
+vsquare_w square_w 0 pulse(0 30m 0 1n 1n {0.5*ripple_period-1n} {ripple_period} {floor(record_start/ripple_period)})
+bripple avdd_ripple avdd_source v=v(square_w)+v(gate_0)*v(square_0)+v(gate_1)*v(square_1)+v(gate_2)*v(square_2)+v(gate_3)*v(square_3)
 rsupply avdd_ripple avdd_wire 1
 lsupply avdd_wire avdd 1n
 vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd})

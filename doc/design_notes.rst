@@ -618,8 +618,17 @@ The shifter took up to 58 us to reach its safe state.
 The whole channel stopped 76 ns into its run with the new shifter.
    As AVDD and DVDD start from zero, det had no path but the leakage of two
    off transistors and stopped the solver with "timestep too small". A 2 fF
-   capacitor from AVDD gives it one, and costs the safe state up to 3 us at
-   ss 3.0 V (0.56 us without it); a 6 fF capacitor took 9.9 us.
+   capacitor from AVDD gave it one, and cost the safe state up to 3 us at
+   ss 3.0 V (0.56 us without it); a 6 fF capacitor took 9.9 us. In the
+   clean-clone CI run of commit 9b5bba4 the channel and triangle decks
+   still stopped 71 ns in at tt, and eight of the twelve ripple runs
+   (every phase at tt and ff) 3.2 us in, as the CDS amplifier started while
+   the ripple was still gated off. With the 2 fF capacitor to VSS instead,
+   the channel deck at tt passed its first microseconds; the ripple deck at
+   ff passed them only once the logic's ripple also ran through the
+   wake-up, which it now does up to the record's start (decks of that CI
+   run, run by hand to 5 us). The shifter then reaches its safe state
+   within 2.3 us at ss 3.0 V.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct

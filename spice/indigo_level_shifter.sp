@@ -19,7 +19,7 @@ xml2 l2 l2 l1 avdd sg13_hv_pmos w=0.3u l=10u ; second diode, about 2 na at ff 3.
 xmu det dvdd l2 avdd sg13_hv_pmos w=0.3u l=10u ; about 1 na at ss 3 v once dvdd is gone
 xmd det dvdd vss vss sg13_hv_nmos w=0.3u l=1u ; on from 1.08 v, sinks the pull-up
 xmr nb det vss vss sg13_hv_nmos w=1u l=0.45u ; beats xmpb once det is a vth up
-xcd avdd det cap_cmim w=1.2u l=1.2u ; about 2 ff, so det has a path as the supplies start from zero
+xcd det vss cap_cmim w=1.2u l=1.2u ; about 2 ff, so det has a path as the supplies start from zero
 xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; holds nb down as na rises, and helps it fall with dvdd up
 
 * power-up preset: na is coupled to avdd, so out comes up low at once when
