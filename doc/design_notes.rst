@@ -628,7 +628,12 @@ The whole channel stopped 76 ns into its run with the new shifter.
    ff passed them only once the logic's ripple also ran through the
    wake-up, which it now does up to the record's start (decks of that CI
    run, run by hand to 5 us). The shifter then reaches its safe state
-   within 2.3 us at ss 3.0 V.
+   within 2.3 us at ss 3.0 V. In the clean-clone CI run of commit 9386a18
+   the four ripple runs at ss then stopped 5.38 us in, with the ripple
+   gated by the deck's behavioural source or by pulse sources in series
+   alike, and 3.24 us in without the wake-up ripple. At reltol 1e-4 the ss
+   deck ran through its first 8 us, so the ripple bench runs at reltol
+   1e-4 and keeps the wake-up ripple; it costs those runs more time.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct
