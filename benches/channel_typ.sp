@@ -43,7 +43,8 @@ xreplica_pins vsrc vref randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4 klu
+* at reltol 1e-3 the ss run stopped with timestep too small as the CDS amplifier started
 .control
 set num_threads=1
 set xtrtol=7

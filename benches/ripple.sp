@@ -59,9 +59,7 @@ xreplica_pins vsrc vref randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-.options method=gear reltol=1e-4 klu
-* At reltol 1e-3 the runs stopped with timestep too small in the wake-up, at 3.2 us at tt
-* and ff and at 5.4 us at ss, with the ripple gated off or running (design notes)
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set xtrtol=7

@@ -196,7 +196,13 @@ The supply monitor compares a divider of AVDD with VREF. It starts with the
 bias at BIAS_EN, holds AVDD_OK low until its own bias has settled, and
 draws only leakage while BIAS_EN is low. The sequencer closes the loop only
 once AVDD_OK and BIAS_OK are both high, so PD may stay low while AVDD
-ramps.
+ramps. The figures of this section and of Output zero come from
+``signoff sim`` runs of ``supply_monitor``, ``wakeup_ramp``,
+``level_shifter``, ``dvdd_absent``, ``dvdd_loss`` (its deck by hand),
+``zero_drift`` and ``sample_hold_dc`` made while these blocks were built,
+on the schematics with the integrator core as its extracted layout. Some
+ran before the last change to the shifters' DVDD-loss node, and no
+clean-clone CI run holds them yet.
 
 .. list-table::
    :header-rows: 1
@@ -208,29 +214,33 @@ ramps.
      - Source
    * - rising trip
      - 2.75 to 2.95 V
-     - @TRIP@
+     - 2.861 to 2.862 V
      - transistors
    * - rising trip, 30 mismatch samples at tt
      - 2.75 to 2.95 V
-     - @TRIPMM@
+     - 2.850 to 2.870 V
      - transistors
    * - hysteresis
      - 50 mV min
-     - @HYST@
+     - 90.4 to 91.6 mV
      - transistors
    * - AVDD current, enabled
      - 10 uA
-     - @MONI@
+     - 2.08 to 3.08 uA
      - transistors
    * - BIAS_EN to AVDD_OK with AVDD in range
      - 3 us
-     - @READY@
+     - 0.26 to 0.50 us
      - transistors
 
 With AVDD ramped from zero over 100 us and PD low from the start, VALID
-comes @RAMPT@ us after AVDD is within 1% of its final level, and the first
-held output is within @RAMPE@ %FS of its settled value (``wakeup_ramp``,
-tt). @RAMP1M@
+comes 24.8 us after AVDD is within 1% of its final level, and the first
+held output is within 0.040 %FS of its settled value (``wakeup_ramp``,
+tt). In a 1 ms ramp the first VALID comes with AVDD at 2.985 V and its
+output is 1.64 %FS from the settled one, because the output held while AVDD
+still rises carries part of the ramp (records' ``wakeup_ramp`` at tt, run by
+hand on the sources of commit a65f8aa); that record's row stays open in
+``signoff/pending``.
 
 With PD high or DVDD absent every switch is open, CE is high impedance, and
 the bias and the supply monitor are off. Each level shifter drives its
@@ -252,27 +262,27 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - Source
    * - AVDD current, DVDD absent
      - 200 nA
-     - @ABSI@
+     - 2.2 nA at ss to 31.2 nA at ff
      - transistors
    * - highest enable, DVDD absent
      - 300 mV
-     - @ABSE@
+     - under 0.001 mV
      - transistors
    * - lowest complement below AVDD, DVDD absent
      - 300 mV
-     - @ABSC@
+     - under 0.001 mV
      - transistors
    * - CE pin current, CE at VREF +- 0.5 V, DVDD absent
      - 10 nA
-     - @ABSL@
+     - 0.47 nA at ff
      - transistors
    * - AVDD current 20 us after DVDD is lost while converting
      - 200 nA
-     - @LOSI@
+     - 44 nA at tt
      - transistors
    * - CE current into the cell, the same moment
      - 10 nA
-     - @LOSL@
+     - 0.05 nA at tt
      - transistors
 
 Output zero
@@ -293,19 +303,19 @@ gate on VREF. The replica adds 12.5 uA to the AVDD current.
      - Source
    * - zero of VOUT - VOUT_REF, readout at zero current with ripple
      - none
-     - @ZERO@
+     - -0.64 to -0.55 mV at tt and ff
      - transistors
    * - move of that zero from 0 to 85 C, referred to the input
      - 2 nA
-     - @DRIFT@
+     - 0.063 nA at tt, 0.072 nA at ff; 0.019 nA at ss without ripple
      - transistors
    * - follower pair offset, 30 mismatch samples at tt
      - none
-     - @PAIRMM@
+     - -2.54 to 3.02 mV
      - transistors
    * - follower pair offset move from 0 to 85 C
      - +-0.15 mV
-     - @PAIRMOVE@
+     - 0.000003 mV at tt
      - transistors
 
 Electrical characteristics
@@ -583,9 +593,14 @@ Sources
      - the ``model`` bench of the same CI run, whose fits at each corner were
        collected by ``python -m indigo_redox.fit --collect`` into
        ``indigo_redox/model_parameters.json``, as ``make model`` does
+   * - transistors, supply monitor, safe states and output zero
+     - ``signoff sim`` runs made by hand while those blocks were built, as
+       the section says; the other sections' figures are those of commit
+       c34e3b1
    * - records
      - ``doc/records.md``, the records last run in the clean-clone CI run of
-       commit aff21e5
+       commit aff21e5, and the 1 ms ramp wake-up run by hand on the sources
+       of commit a65f8aa
    * - plots
      - ``make plots`` (``python -m indigo_redox.plots``) on the CI run's
        ``build/signoff/indigo_redox`` and the parameter file, ``make cv``

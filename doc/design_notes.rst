@@ -632,8 +632,16 @@ The whole channel stopped 76 ns into its run with the new shifter.
    the four ripple runs at ss then stopped 5.38 us in, with the ripple
    gated by the deck's behavioural source or by pulse sources in series
    alike, and 3.24 us in without the wake-up ripple. At reltol 1e-4 the ss
-   deck ran through its first 8 us, so the ripple bench runs at reltol
-   1e-4 and keeps the wake-up ripple; it costs those runs more time.
+   deck ran through its first 8 us, but in the next clean-clone CI run,
+   of commit 161be02, the ff run at phase 0 stopped 2.5 us in, as BIAS_EN
+   rose, with trouble at det and then at BIAS_EN. With the pull-down of det
+   made stronger (1 um by 0.45 um) every ripple run at reltol 1e-3 ran
+   through its first 8 us, while the channel deck at ss stopped 3.24 us in;
+   at reltol 1e-4 the channel and triangle decks ran through at every
+   corner (decks of that CI run, run by hand to 8 us). The ripple bench
+   therefore stays at reltol 1e-3 and the channel decks run at 1e-4. These
+   stops change with the solver's step sequence, and the other whole-channel
+   decks were not run again after this last change.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct

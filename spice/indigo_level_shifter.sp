@@ -17,7 +17,7 @@ xmnb nb inb vss vss sg13_hv_nmos w=6u l=0.45u ng=2 ; overpowers xmpb with 1.08 v
 xml1 l1 l1 avdd avdd sg13_hv_pmos w=0.3u l=10u ; diode, takes a vgs off the pull-up
 xml2 l2 l2 l1 avdd sg13_hv_pmos w=0.3u l=10u ; second diode, about 2 na at ff 3.6 v with dvdd up
 xmu det dvdd l2 avdd sg13_hv_pmos w=0.3u l=10u ; about 1 na at ss 3 v once dvdd is gone
-xmd det dvdd vss vss sg13_hv_nmos w=0.3u l=1u ; on from 1.08 v, sinks the pull-up
+xmd det dvdd vss vss sg13_hv_nmos w=1u l=0.45u ; on from 1.08 v, holds det against the kick of nb through xmr
 xmr nb det vss vss sg13_hv_nmos w=1u l=0.45u ; beats xmpb once det is a vth up
 xcd det vss cap_cmim w=1.2u l=1.2u ; about 2 ff, so det has a path as the supplies start from zero
 xmk nb na vss vss sg13_hv_nmos w=1u l=0.45u ; holds nb down as na rises, and helps it fall with dvdd up

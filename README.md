@@ -97,6 +97,15 @@ circuit (`doc/records.md`).
 | wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | records |
 | wake-up in a 1 ms AVDD ramp, VALID while BIAS_OK is low | 0 | 0 | tt | records |
 
+The table predates the supply monitor, the level shifters' safe state, the
+bias output clamps and VOUT_REF, whose rows (`supply_monitor_*`,
+`level_shifter_*`, `dvdd_absent_*`, `dvdd_loss_*`, `wakeup_ramp_100us_*`,
+`zero_drift` and `sample_hold_zero_*`) were run by hand with `signoff sim`
+while they were built; the datasheet gives those figures and names the
+runs. No clean-clone CI run of the final commit was made before this
+revision, and the run time below is that of commit c34e3b1; the new
+benches add about 3,700 s of one core.
+
 The stretch rows read as follows. The noise estimate misses 60 pA at every
 corner (108.6 to 131.2 pA). The channel error at Cdl 100 pF reads
 0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS, because
