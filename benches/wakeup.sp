@@ -46,7 +46,9 @@ xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu rshunt=1e12
+* without the 1 Tohm shunts the ss run stopped with timestep too small as the bias started,
+* at reltol 1e-3 and at 1e-4 (design notes)
 .control
 set num_threads=1
 set xtrtol=7

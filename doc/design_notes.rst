@@ -641,7 +641,11 @@ The whole channel stopped 76 ns into its run with the new shifter.
    corner (decks of that CI run, run by hand to 8 us). The ripple bench
    therefore stays at reltol 1e-3 and the channel decks run at 1e-4. These
    stops change with the solver's step sequence, and the other whole-channel
-   decks were not run again after this last change.
+   decks were not run again after this last change, except the first 6 us
+   of ``wakeup``: at ss it stopped 3.24 us in at reltol 1e-3 and 2.5 us in
+   at 1e-4, and with 1 Tohm shunts on every node at reltol 1e-3, as the
+   loop decks have, it ran through at tt, ss and ff, which the deck now
+   does.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct
