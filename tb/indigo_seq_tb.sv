@@ -172,10 +172,20 @@ module indigo_seq_tb;
     end
   endtask
 
+  // the flag rises: the loop closes two to four periods later, then the whole sequence follows
+  task automatic raise_flag(input bit which, input string name);
+    int cycles;
+    if (which) avdd_ok = 1'b1;
+    else bias_ok = 1'b1;
+    rise_after(Loop, 10, cycles);
+    if (cycles < 2 || cycles > 4) fail($sformatf("%s: LOOP %0d periods after the flag", name, cycles));
+    #1;
+    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
+  endtask
+
   // a supply flag that falls while converting: within three periods the loop and every
   // switch open and VALID clears with BIAS_EN held, then the wake-up runs again
   task automatic lose_flag(input bit which, input string name);
-    int cycles;
     wait_cycles(37);
     if (which) avdd_ok = 1'b0;
     else bias_ok = 1'b0;
@@ -187,18 +197,12 @@ module indigo_seq_tb;
     if (outputs !== 7'b0000001) fail($sformatf("%s: outputs %b three periods after the loss", name, outputs));
     hold_waiting(40, name);
     #(Period / 4);
-    if (which) avdd_ok = 1'b1;
-    else bias_ok = 1'b1;
-    rise_after(Loop, 5, cycles);
-    if (cycles < 2 || cycles > 4) fail($sformatf("%s: LOOP %0d periods after the flag returned", name, cycles));
-    #1;
-    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
+    raise_flag(which, name);
   endtask
 
   // one supply flag held low past LoopTick: BIAS_EN rises on time, the count waits,
   // and the loop closes within a few periods of the flag
   task automatic late_flag(input bit which, input string name);
-    int cycles;
     restart(0.5);
     if (which) bias_ok = 1'b1;
     else avdd_ok = 1'b1;
@@ -206,12 +210,7 @@ module indigo_seq_tb;
     pd = 1'b0;
     wait_cycles(LoopTick + 4);
     hold_waiting(80, name);
-    if (which) avdd_ok = 1'b1;
-    else bias_ok = 1'b1;
-    rise_after(Loop, 10, cycles);
-    if (cycles < 2 || cycles > 4) fail($sformatf("%s: LOOP %0d periods after the flag", name, cycles));
-    #1;
-    follow_sequence(SettleTicks + (WarmFrames + 2) * FrameTicks, name);
+    raise_flag(which, name);
   endtask
 
   initial begin
