@@ -247,7 +247,7 @@ the bias and the supply monitor are off. Each level shifter drives its
 enable (out) low and its complement (outb) high, so both halves of every
 transmission gate are off, and every shifted signal is an active-high
 enable. After a loss of DVDD with AVDD up, every shifter reaches that
-state within 0.04 to 3 us, the longest at ss and AVDD 3.0 V
+state within 0.44 to 3.2 us, the longest at ss and AVDD 3.0 V
 (``level_shifter``, t_safe_us). With DVDD absent the whole channel reads
 the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
 20 us after DVDD is removed while converting).

@@ -635,7 +635,9 @@ The whole channel stopped 76 ns into its run with the new shifter.
    deck ran through its first 8 us, but in the next clean-clone CI run,
    of commit 161be02, the ff run at phase 0 stopped 2.5 us in, as BIAS_EN
    rose, with trouble at det and then at BIAS_EN. With the pull-down of det
-   made stronger (1 um by 0.45 um) every ripple run at reltol 1e-3 ran
+   made stronger (1 um by 0.45 um), which leaves the safe state 0.44 to
+   3.2 us after DVDD falls (``level_shifter``, ``signoff sim`` at tt, ss
+   and ff, schematic), every ripple run at reltol 1e-3 ran
    through its first 8 us, while the channel deck at ss stopped 3.24 us in;
    at reltol 1e-4 the channel and triangle decks ran through at every
    corner (decks of that CI run, run by hand to 8 us). The ripple bench

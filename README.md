@@ -33,7 +33,7 @@ If either falls, the loop and every switch open and VALID clears, with the
 bias left on, and the wake-up runs again once both are back. With PD high
 or DVDD absent every switch is open, CE is high impedance and the bias and
 the monitor are off: each level shifter drives its enable low and its
-complement high within 3 us of the fall of DVDD.
+complement high within 3.3 us of the fall of DVDD (`level_shifter`, `signoff sim` on the schematic at tt, ss and ff).
 
 A current beyond full scale, such as the Cdl charge of a fast step of E,
 trips a window comparator on the integrator output at about 0.65 V from
