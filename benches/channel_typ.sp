@@ -43,8 +43,9 @@ xreplica_pins vsrc vref randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-.options method=gear reltol=1e-4 klu
-* at reltol 1e-3 the ss run stopped with timestep too small as the CDS amplifier started
+.options method=gear reltol=1e-3 klu rshunt=1e12
+* without the 1 Tohm shunts the runs stopped with timestep too small, at ss as the CDS
+* amplifier started (reltol 1e-3) and at ff at 30 us (reltol 1e-4), as the wake-up deck did
 .control
 set num_threads=1
 set xtrtol=7
