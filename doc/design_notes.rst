@@ -647,7 +647,9 @@ The whole channel stopped 76 ns into its run with the new shifter.
    of ``wakeup``: at ss it stopped 3.24 us in at reltol 1e-3 and 2.5 us in
    at 1e-4, and with 1 Tohm shunts on every node at reltol 1e-3, as the
    loop decks have, it ran through at tt, ss and ff, which the deck now
-   does.
+   does. The channel run at ff then stopped 30 us in at reltol 1e-4 in the
+   unfinished clean-clone run of 0d3f55b, so the channel decks took the
+   same shunts at reltol 1e-3; that change was not run.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct
