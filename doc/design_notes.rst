@@ -651,6 +651,23 @@ The whole channel stopped 76 ns into its run with the new shifter.
    unfinished clean-clone run of 0d3f55b, so the channel decks took the
    same shunts at reltol 1e-3; that change was not run.
 
+The whole-channel runs stopped on the solver's current tolerance.
+   In the clean-clone CI run of commit de9650c the channel and triangle
+   decks at tt, with the shunts, stopped 81 ns in. Four stopped runs, each
+   stopping at the same instant when run again, served as cases: the ripple
+   run at ff, phase 0, of 161be02 (2.50 us, trouble at det), the ripple run
+   at ss, phase 0, of 9386a18 (5.38 us), and the channel and triangle runs
+   at tt of de9650c (81 ns). Each stop came after step cuts down to
+   1.25e-19 s, where a capacitor's current is C dV / h and the rounding of
+   dV alone exceeds the default absolute current tolerance of 1 pA. Thirty
+   times the Newton iteration limit (itl4 100) left both ripple runs stopped
+   at the same instants; abstol 10 pA carried the ss run through but not
+   the ff one; abstol 100 pA carried all four through, the ripple runs to
+   30 us and the channel runs to 12 us (decks of those CI runs, run by hand
+   with ``ngspice -b``). Full scale is 500 nA, and a Newton step converges
+   well inside its tolerance, so every whole-channel deck now runs with
+   abstol 100 pA; the leaf benches keep 1 pA.
+
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct
    into WE, which leaks at 85 C, was counted as CE's. The CE pin now has a
