@@ -664,9 +664,21 @@ The whole-channel runs stopped on the solver's current tolerance.
    at the same instants; abstol 10 pA carried the ss run through but not
    the ff one; abstol 100 pA carried all four through, the ripple runs to
    30 us and the channel runs to 12 us (decks of those CI runs, run by hand
-   with ``ngspice -b``). Full scale is 500 nA, and a Newton step converges
-   well inside its tolerance, so every whole-channel deck now runs with
-   abstol 100 pA; the leaf benches keep 1 pA.
+   with ``ngspice -b``). The same decks of de9650c at tt, run whole by hand
+   at 1 pA, read against the clean-clone CI run of 170c3f3 at 100 pA: the
+   ripple shift at phase 0 0.9391 against 0.9376 nA, the linearity INL
+   0.0038 against 0.0034 %FS, and the gain -0.760947 against -0.760948
+   mV/nA, so the tolerance moves these figures by 2 pA or less. Every
+   whole-channel deck now runs with abstol 100 pA; the leaf benches keep
+   1 pA. In that run of 170c3f3 every channel, triangle, linearity, ripple,
+   wake-up and power-down run went through, and three runs still stopped,
+   each again at the same instant when run by hand: ``dvdd_loss`` at tt
+   56.3 us in, 1.3 us after DVDD reached zero; the 100 us ramp of
+   ``wakeup_ramp`` at tt 89.4 us in; and ``zero_drift`` at ss and 0 C
+   3.2 us in. 1 Tohm shunts on every node carried the zero-drift run
+   through its first 6 us but neither of the others; abstol 1 nA carried
+   both of the others through the stopping instant. ``dvdd_loss`` and
+   ``wakeup_ramp`` now run at 1 nA and ``zero_drift`` with the shunts.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct
