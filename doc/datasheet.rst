@@ -196,13 +196,11 @@ The supply monitor compares a divider of AVDD with VREF. It starts with the
 bias at BIAS_EN, holds AVDD_OK low until its own bias has settled, and
 draws only leakage while BIAS_EN is low. The sequencer closes the loop only
 once AVDD_OK and BIAS_OK are both high, so PD may stay low while AVDD
-ramps. The figures of this section and of Output zero come from
-``signoff sim`` runs of ``supply_monitor``, ``wakeup_ramp``,
-``level_shifter``, ``dvdd_absent``, ``dvdd_loss`` (its deck by hand),
-``zero_drift`` and ``sample_hold_dc`` made while these blocks were built,
-on the schematics with the integrator core as its extracted layout. Some
-ran before the last change to the shifters' DVDD-loss node, and no
-clean-clone CI run holds them yet.
+ramps. The figures of this section and of Output zero come from the
+``supply_monitor``, ``wakeup_ramp``, ``level_shifter``, ``dvdd_absent``,
+``dvdd_loss``, ``zero_drift`` and ``sample_hold_dc`` benches of the
+clean-clone CI run named in Sources, on the schematics with the integrator
+core as its extracted layout, but for the 1 ms ramp, which is a record.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +233,7 @@ clean-clone CI run holds them yet.
 
 With AVDD ramped from zero over 100 us and PD low from the start, VALID
 comes 24.8 us after AVDD is within 1% of its final level, and the first
-held output is within 0.040 %FS of its settled value (``wakeup_ramp``,
+held output is within 0.022 %FS of its settled value (``wakeup_ramp``,
 tt). In a 1 ms ramp the first VALID comes with AVDD at 2.985 V and its
 output is 1.64 %FS from the settled one, because the output held while AVDD
 still rises carries part of the ramp (records' ``wakeup_ramp`` at tt, run by
@@ -248,7 +246,7 @@ enable (out) low and its complement (outb) high, so both halves of every
 transmission gate are off, and every shifted signal is an active-high
 enable. After a loss of DVDD with AVDD up, every shifter reaches that
 state within 0.44 to 3.2 us, the longest at ss and AVDD 3.0 V
-(``level_shifter``, t_safe_us). With DVDD absent the whole channel reads
+(``level_shifter``, t_safe_us, printed beside its rows). With DVDD absent the whole channel reads
 the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
 20 us after DVDD is removed while converting).
 
@@ -262,7 +260,7 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - Source
    * - AVDD current, DVDD absent
      - 200 nA
-     - 2.2 nA at ss to 31.2 nA at ff
+     - 2.4 nA at ss, 5.7 nA at tt, 31.2 nA at ff
      - transistors
    * - highest enable, DVDD absent
      - 300 mV
@@ -278,11 +276,11 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - transistors
    * - AVDD current 20 us after DVDD is lost while converting
      - 200 nA
-     - 44 nA at tt
+     - 45.4 nA at tt
      - transistors
    * - CE current into the cell, the same moment
      - 10 nA
-     - 0.05 nA at tt
+     - 0.044 nA at tt
      - transistors
 
 Output zero
@@ -301,13 +299,13 @@ gate on VREF. The replica adds 12.5 uA to the AVDD current.
      - Limit
      - Value
      - Source
-   * - zero of VOUT - VOUT_REF, readout at zero current with ripple
+   * - zero of VOUT - VOUT_REF, readout at zero current with ripple, 0 and 85 C
      - none
-     - -0.64 to -0.55 mV at tt and ff
+     - -0.65 to -0.50 mV over the corners
      - transistors
    * - move of that zero from 0 to 85 C, referred to the input
      - 2 nA
-     - 0.063 nA at tt, 0.072 nA at ff; 0.019 nA at ss without ripple
+     - 0.068 nA at tt, 0.033 nA at ss, 0.088 nA at ff
      - transistors
    * - follower pair offset, 30 mismatch samples at tt
      - none
@@ -315,7 +313,7 @@ gate on VREF. The replica adds 12.5 uA to the AVDD current.
      - transistors
    * - follower pair offset move from 0 to 85 C
      - +-0.15 mV
-     - 0.000003 mV at tt
+     - under 0.00001 mV at every corner
      - transistors
 
 Electrical characteristics
@@ -347,20 +345,20 @@ not a limit.
      - 8.138
      - 0.7735
      - 0.7595
-     - 0.7612
-     - 0.21%
+     - 0.7609
+     - 0.18%
    * - ss
      - 8.939
      - 0.7033
      - 0.6900
-     - 0.6919
-     - 0.27%
+     - 0.6917
+     - 0.25%
    * - ff
      - 7.341
      - 0.8583
      - 0.8423
-     - 0.8441
-     - 0.21%
+     - 0.8438
+     - 0.18%
 
 The plot shows the held output and its error against each corner's
 best-fit line over the nine currents of the linearity record (transistors).
@@ -454,19 +452,19 @@ Current and power
      - Corner
      - Source
    * - AVDD while converting, 3.3 V
-     - 1.31 mA (4.3 mW)
+     - 1.32 mA (4.4 mW)
      - tt
      - transistors, the channel record
    * - AVDD with PD asserted
-     - 10.6 nA at tt, 2.9 nA at ss, 74.7 nA at ff
+     - 1.2 nA at tt, 0.3 nA at ss, 24.0 nA at ff
      - all
      - transistors, the power-down record
    * - DVDD with PD asserted, CLK running
-     - 2,583 nA at tt, 2,003 nA at ss, 4,229 nA at ff
+     - 2,453 nA at tt, 1,937 nA at ss, 4,430 nA at ff
      - all
      - transistors, the sequencer as its synthesised kit cells
    * - DVDD with PD asserted, CLK stopped
-     - 25 nA at tt, 1.9 nA at ss, 1,246 nA at ff
+     - 26 nA at tt, 2.0 nA at ss, 1,291 nA at ff
      - all
      - the same run
 
@@ -483,7 +481,7 @@ silent in transient. The model folds the .noise density of the potentiostat
 and the integrator, with the cell attached, through the CDS transfer
 ``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
 The table is the model's, fitted by the ``model`` bench of the clean-clone
-CI run of c34e3b1 on the schematics, with the integrator core as its
+CI run named in Sources, on the schematics with the integrator core as its
 extracted layout.
 
 .. list-table::
@@ -522,7 +520,7 @@ Supply ripple
 -------------
 
 A 30 mVpp, 3.3 MHz square with 1 ns edges on AVDD, through 1 Ohm and 1 nH,
-shifts the output at 100 nA by at most 1.27 nA (ff, ripple phase 0,
+shifts the output at 100 nA by at most 1.01 nA (ff, ripple phase 0,
 transistors). Each locked ripple phase runs four gated segments a sixteenth
 of a period apart, so each corner is sampled at 16 phases. The model's
 shift, 0.59 to 0.71 nA over the corners, takes only the ripple at RE and WE
@@ -547,7 +545,7 @@ Cyclic voltammetry on the model
 Randles cell (Rs 1 kOhm, Cdl 1 nF, Rct 1 MOhm) with a reversible
 surface-bound couple at E0 = 0 V whose peak is 250 nA, at 100 kHz, which is
 2,000,000 conversions at tt. Each conversion is read back with the model's
-own gain. The largest error against the cell's own current is 0.127 %FS,
+own gain. The largest error against the cell's own current is 0.130 %FS,
 the model's worst ripple shift of 0.66 nA. The model's noise, drawn white
 from conversion to conversion and scaled to its in-band estimate, is
 2.64 nA rms a conversion and 119 pA rms in 1 to 100 Hz in the record. The
@@ -561,9 +559,9 @@ Area
 
 The integrator core is drawn and measures 263.4 um by 296.0 um
 (78,005 um², ``signoff run signoff/indigo_integrator_core.toml``). The
-sequencer, placed and routed by the ``flow`` bench (``make logic``, on the
-same RTL as commit 53c713f), holds 184 kit cells of
-3,114 um² on a 17,689 um² die at 30% utilisation. The other blocks are not
+sequencer, placed and routed by the ``flow`` bench of the CI run named in
+Sources, holds 188 kit cells of 3,204 um² on an 18,148 um² die at 33%
+utilisation (the flow's final report). The other blocks are not
 drawn. Their devices (w times l of every MOS, cap_cmim and rppd in the
 schematics) add up to 159,500 um², of which 144,000 um² are cap_cmim, most
 of it the control amplifier's compensation. With the capacitors at 1.3
@@ -584,7 +582,7 @@ Sources
    * - Source
      - Run
    * - transistors
-     - the clean-clone CI run of commit c34e3b1 (``.ci/run``, ``signoff run
+     - the clean-clone CI run of commit d0c84d1 (``.ci/run``, ``signoff run
        signoff/indigo_redox.toml``), with the integrator core as its
        extracted layout and every other block as its schematic
    * - drawn core
@@ -593,14 +591,11 @@ Sources
      - the ``model`` bench of the same CI run, whose fits at each corner were
        collected by ``python -m indigo_redox.fit --collect`` into
        ``indigo_redox/model_parameters.json``, as ``make model`` does
-   * - transistors, supply monitor, safe states and output zero
-     - ``signoff sim`` runs made by hand while those blocks were built, as
-       the section says; the other sections' figures are those of commit
-       c34e3b1
    * - records
      - ``doc/records.md``, the records last run in the clean-clone CI run of
-       commit aff21e5, and the 1 ms ramp wake-up run by hand on the sources
-       of commit a65f8aa
+       commit aff21e5, before the supply monitor, the shifters' safe state
+       and VOUT_REF, so ``make stale`` names them all; and the 1 ms ramp
+       wake-up run by hand on the sources of commit a65f8aa
    * - plots
      - ``make plots`` (``python -m indigo_redox.plots``) on the CI run's
        ``build/signoff/indigo_redox`` and the parameter file, ``make cv``

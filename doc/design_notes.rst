@@ -678,7 +678,9 @@ The whole-channel runs stopped on the solver's current tolerance.
    3.2 us in. 1 Tohm shunts on every node carried the zero-drift run
    through its first 6 us but neither of the others; abstol 1 nA carried
    both of the others through the stopping instant. ``dvdd_loss`` and
-   ``wakeup_ramp`` now run at 1 nA and ``zero_drift`` with the shunts.
+   ``wakeup_ramp`` now run at 1 nA and ``zero_drift`` with the shunts. In
+   the clean-clone CI run of commit d0c84d1 every run went through, and
+   every figure of the other benches equalled that of 170c3f3.
 
 The DVDD-absent bench read 11.8 nA of CE leakage at ff.
    CE and the cell were forced from one source, so the current through Rct

@@ -33,7 +33,8 @@ If either falls, the loop and every switch open and VALID clears, with the
 bias left on, and the wake-up runs again once both are back. With PD high
 or DVDD absent every switch is open, CE is high impedance and the bias and
 the monitor are off: each level shifter drives its enable low and its
-complement high within 3.3 us of the fall of DVDD (`level_shifter`, `signoff sim` on the schematic at tt, ss and ff).
+complement high within 3.2 us of the fall of DVDD (`level_shifter`, on the
+schematic at every corner and at AVDD 3.0 and 3.6 V).
 
 A current beyond full scale, such as the Cdl charge of a fast step of E,
 trips a window comparator on the integrator output at about 0.65 V from
@@ -46,70 +47,95 @@ that saw over-range and returns after two clean conversions, as at wake-up.
 
 The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 0 C with wcs passives, ff 3.6 V 85 C with bcs passives), from the
-clean-clone CI run of commit c34e3b1 on 2026-12-24 (`.ci/run`, which runs
-`make check`, ended with exit 0, and both configurations ended in
-`SIGNOFF PASS`). Every analog block is transistors. The integrator core is
+clean-clone CI run of commit d0c84d1 on 2026-12-24 (`.ci/run`, which runs
+`make check`). Every analog block is transistors. The integrator core is
 its extracted layout, which Magic extracts from
 `build/gds/indigo_integrator_core.gds`, and every other block is its
 schematic. The noise and the model's agreement come from the behavioural
-model, fitted by the `model` bench from block runs at each corner. The
-long records run outside CI (`make records`), and their figures come from
-their last run, in the clean-clone CI run of commit aff21e5 with the same
-circuit (`doc/records.md`).
+model, fitted by the `model` bench of the same run from block runs at each
+corner. The long records run outside CI (`make records`). Their figures
+come from their last run, in the clean-clone CI run of commit aff21e5,
+which predates the supply monitor, the level shifters' safe state and
+VOUT_REF, so `make stale` names every one of them (`doc/records.md`). The
+1 ms ramp wake-up was run again by hand on the sources of commit a65f8aa,
+with the supply monitor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.024 %FS | tt | transistors |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.018 %FS | ff | transistors |
-| linearity, readout wrapper | 0.5 %FS | 0.0079 %FS | ss | transistors |
-| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.27 nA | ff, ripple phase 0 | transistors |
-| cell potential error | 15 mV | 0.72 mV | ss | transistors |
-| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt | transistors |
-| potentiostat loop phase margin | 50 deg | 74.9 deg | ff, Cdl 1 nF, in reset | transistors |
+| channel_typ, triangle record | 0.5 %FS | 0.0234 %FS | tt | transistors |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.0265 %FS | ss | transistors |
+| linearity, readout wrapper | 0.5 %FS | 0.0104 %FS | ss | transistors |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.01 nA | ff, ripple phase 0 | transistors |
+| cell potential error | 15 mV | 0.721 mV | ss | transistors |
+| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt, sample 11 | transistors |
+| potentiostat loop phase margin | 50 deg min | 74.9 deg | ff, Cdl 1 nF, in reset | transistors |
 | wake-up, PD release to VALID | 50 us | 41.2 us | ss | transistors |
-| wake-up, first held output | 1 %FS | 0.63 %FS | ss | transistors |
-| AVDD current with PD asserted | 200 nA | 74.7 nA | ff | transistors |
-| active AVDD current | 1.4 mA | 1.31 mA | tt | transistors |
-| noise, 1 to 100 Hz, estimate | 150 pA rms | 131.2 pA | ff | model |
-| model's gain against the transistors' | 1 % | 0.27 % | ss | model and transistors |
-| RE buffer phase margin | 50 deg | 70.9 deg | ff | transistors |
-| integrator phase margin, CE from the potentiostat | 50 deg | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
-| CDS stage phase margin | 50 deg | 70.4 deg | ff, auto-zero | transistors |
-| bias start-up, PD release and AVDD ramps of 1 us, 1 ms and 10 ms | 10 us | 0.27 us | ss | transistors |
-| BIAS_OK high after PD release or a ramp | 10 us | 1.84 us | ss | transistors |
-| BIAS_OK margin over the outputs | 0 us min | 1.00 us | ff | transistors |
-| over-range trip from VREF | 0.56 to 0.9 V | 0.62 to 0.65 V | ff | transistors |
-| level shifter delay into 50 fF | 3 ns | 2.83 ns | ss, AVDD 3.6 V | transistors |
-| level shifter output after DVDD is lost | 300 mV | 80.8 mV | ss, AVDD 3.0 V | transistors |
+| wake-up, first held output | 1 %FS | 0.671 %FS | ss | transistors |
+| wake-up in a 100 us AVDD ramp, AVDD in range to VALID | 50 us | 24.8 us | tt | transistors |
+| wake-up in a 100 us AVDD ramp, first held output | 1 %FS | 0.0216 %FS | tt | transistors |
+| wake-up in a 100 us AVDD ramp, VALID while BIAS_OK or AVDD_OK is low | 0 | 0 | tt | transistors |
+| AVDD current with PD asserted | 200 nA | 24 nA | ff | transistors |
+| active AVDD current | 1.4 mA | 1.32 mA | tt | transistors |
+| noise, 1 to 100 Hz, estimate | 150 pA | 131 pA | ff | model |
+| model's gain against the transistors' | 1 % | 0.247 % | ss | model and transistors |
+| RE buffer phase margin | 50 deg min | 70.9 deg | ff | transistors |
+| integrator phase margin, CE from the potentiostat | 50 deg min | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
+| CDS stage phase margin | 50 deg min | 70.4 deg | ff, auto-zero | transistors |
+| bias start-up after PD release | 10 us | 0.275 us | ss | transistors |
+| bias start-up after a 1 us AVDD ramp | 10 us | 0.0135 us | ss | transistors |
+| bias start-up after a 1 ms AVDD ramp | 10 us | 0 us | tt | transistors |
+| bias start-up after a 10 ms AVDD ramp | 10 us | 0 us | tt | transistors |
+| BIAS_OK high after PD release or a ramp | 10 us | 1.85 us | ss | transistors |
+| BIAS_OK margin over the outputs | 0 us min | 0.998 us | ff | transistors |
+| over-range trip above VREF | 0.56 to 0.9 V | 0.623 V | ff | transistors |
+| over-range trip below VREF | 0.56 to 0.9 V | 0.649 V | ff | transistors |
+| supply monitor rising trip | 2.75 to 2.95 V | 2.86 V | ff | transistors |
+| supply monitor rising trip, 30 mismatch samples | 2.75 to 2.95 V | 2.87 V | tt, sample 6 | transistors |
+| supply monitor hysteresis | 50 mV min | 90.4 mV | ss | transistors |
+| supply monitor current, enabled | 10 uA | 3.08 uA | ff | transistors |
+| supply monitor current, off | 10 nA | 0.0591 nA | ff | transistors |
+| BIAS_EN to AVDD_OK with AVDD in range | 3 us | 0.506 us | ss | transistors |
+| highest AVDD_OK with AVDD under the trip | 0.1 V | under 0.001 V | ss | transistors |
+| AVDD current, DVDD absent | 200 nA | 31.2 nA | ff | transistors |
+| highest enable, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
+| lowest complement below AVDD, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
+| CE pin current, CE at VREF +-0.5 V, DVDD absent | 10 nA | 0.466 nA | ff | transistors |
+| VALID before DVDD is removed while converting | 0.6 V min | 1.22 V | tt | transistors |
+| AVDD current 20 us after DVDD is lost while converting | 200 nA | 45.4 nA | tt | transistors |
+| highest enable 25 us after that loss | 300 mV | under 0.001 mV | tt | transistors |
+| lowest complement below AVDD 25 us after that loss | 300 mV | under 0.001 mV | tt | transistors |
+| CE current into the cell 20 us after that loss | 10 nA | 0.0437 nA | tt | transistors |
+| zero of VOUT - VOUT_REF, move from 0 to 85 C, input-referred | 2 nA | 0.0884 nA | ff | transistors |
+| S&H zero move from 0 to 85 C | -0.15 to 0.15 mV | under 0.001 mV | ff | transistors |
+| level shifter delay into 50 fF | 3 ns | 2.38 ns | ss, AVDD 3.0 V | transistors |
+| level shifter swing | 99 % min | 100 % | tt, AVDD 3.0 V | transistors |
+| level shifter out after DVDD is lost | 300 mV | under 0.001 mV | ff, AVDD 3.6 V | transistors |
+| level shifter outb below AVDD after DVDD is lost | 300 mV | under 0.001 mV | tt, AVDD 3.0 V | transistors |
+| level shifter out after an AVDD ramp without DVDD | 300 mV | 0.0105 mV | ff, AVDD 3.6 V | transistors |
+| level shifter outb below AVDD after that ramp | 300 mV | 0.306 mV | ss, AVDD 3.6 V | transistors |
 | ripple at CE and RE | 42 uV | 13.3 uV | ff | transistors |
 | ripple at WE | 31 uV | 26.1 uV | ss | transistors |
 | S&H gain | 0.97 min | 0.9986 | ss | transistors |
-| S&H gain flatness | 0.1 % | 0.047 % | ss | transistors |
+| S&H gain flatness | 0.1 % | 0.0473 % | ss | transistors |
 | sequencer testbench failures | 0 | 0 | RTL | Icarus |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | Icarus |
 | sequencer setup slack, slow and fast, 5% derate | 0 ns min | 199.2 ns | 4 MHz clock | OpenROAD flow |
-| sequencer hold slack, slow and fast, 5% derate | 0 ns min | 0.122 ns | 4 MHz clock | OpenROAD flow |
+| sequencer hold slack, slow and fast, 5% derate | 0 ns min | 0.111 ns | 4 MHz clock | OpenROAD flow |
 | sequencer routing violations | 0 | 0 | routed | OpenROAD flow |
-| memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | records |
-| step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | records |
-| step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | records |
-| wake-up in a 1 ms AVDD ramp, AVDD in range to VALID | 50 us | 0 us | tt | records |
-| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 25.4 %FS (missed) | tt | records |
-| wake-up in a 1 ms AVDD ramp, VALID while BIAS_OK is low | 0 | 0 | tt | records |
+| memory of the previous conversion | 0.25 % | 2.39 % (missed) | ff | records, aff21e5 |
+| step of E, cell potential after 50 us | 15 mV | 0.81 mV | ss | records, aff21e5 |
+| step of E, held output after 50 us | 1 %FS | 0.40 %FS | ss | records, aff21e5 |
+| wake-up in a 1 ms AVDD ramp, first held output | 1 %FS | 1.64 %FS (missed) | tt | record run by hand, a65f8aa |
 
-The table predates the supply monitor, the level shifters' safe state, the
-bias output clamps and VOUT_REF, whose rows (`supply_monitor_*`,
-`level_shifter_*`, `dvdd_absent_*`, `dvdd_loss_*`, `wakeup_ramp_100us_*`,
-`zero_drift` and `sample_hold_zero_*`) were run by hand with `signoff sim`
-while they were built; the datasheet gives those figures and names the
-runs. No clean-clone CI run of the final commit was made before this
-revision, and the run time below is that of commit c34e3b1; the new
-benches add about 3,700 s of one core.
+The S&H zero offset, VOUT - VOUT_REF with the held input at VREF over 30
+mismatch samples at tt, is reported without a limit and reads -2.54 to
+3.02 mV.
 
 The stretch rows read as follows. The noise estimate misses 60 pA at every
 corner (108.6 to 131.2 pA). The channel error at Cdl 100 pF reads
 0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS, because
-each reset disturbance relaxes with Rs Cdl = 10 us (records).
+each reset disturbance relaxes with Rs Cdl = 10 us (records of commit
+aff21e5).
 
 The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
 `indigo_integrator_core.area_um2`), and its configuration,
@@ -118,13 +144,14 @@ run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
 LVS. The channel's configuration holds the other three planted faults: a
 start-up device left out of the bias, the non-overlap of SH and RST removed
 from the sequencer, and the summing resistors R1 and R2 drawn ten times too
-long, which the model's noise catches at 192.9 pA at tt.
+long, which the model's noise catches at 183.6 to 204.9 pA over the
+corners.
 
-The DVDD current with PD asserted, reported without a limit, is 2.0 to
-4.2 uA with CLK running and the sequencer as its synthesised kit cells,
+The DVDD current with PD asserted, reported without a limit, is 1.9 to
+4.4 uA with CLK running and the sequencer as its synthesised kit cells,
 because PD resets the flip-flops but does not stop their clock. With CLK
-stopped it is 1.9 nA at ss to 1.25 uA at ff. The conversion gain in the
-channel record was -0.757 mV/nA at tt, -0.688 at ss and -0.838 at ff,
+stopped it is 2.0 nA at ss to 1.29 uA at ff. The conversion gain in the
+channel record was -0.756 mV/nA at tt, -0.687 at ss and -0.838 at ff,
 because Cint follows the capacitor corner. Each window that holds a corner
 of the command, and the next window after it, are settling conversions,
 printed apart and not held to the row. They read up to 36 %FS in the
@@ -214,11 +241,13 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 2,782 s (46 minutes) in the clean-clone CI run of commit
-c34e3b1 on 8 cores, and the whole of `.ci/run` 2,783 s. That is within the
+`make check` took 3,390 s (57 minutes) in the clean-clone CI run of commit
+d0c84d1 on 8 cores, and the whole of `.ci/run` 3,391 s. That is within the
 120 minutes that CI allows and over the 30 minutes that it aims at. The
-channel's rows took 2,377 s and its three planted faults 386 s after them.
-The core's configuration ran beside them and took 97 s for its rows.
+channel's rows took 2,941 s and its three planted faults 427 s after them.
+The core's configuration ran beside them and took 90 s for its rows. At
+commit c34e3b1, before the safe-state, supply-monitor and output-zero
+benches, `make check` took 2,782 s.
 
 On the same machine `make check` at commit c6383f1 took 2,880 s, and the
 clean-clone CI run of commit 53c713f, on the machine of that session, took
