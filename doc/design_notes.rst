@@ -658,9 +658,10 @@ The whole-channel runs stopped on the solver's current tolerance.
    run at ff, phase 0, of 161be02 (2.50 us, trouble at det), the ripple run
    at ss, phase 0, of 9386a18 (5.38 us), and the channel and triangle runs
    at tt of de9650c (81 ns). Each stop came after step cuts down to
-   1.25e-19 s, where a capacitor's current is C dV / h and the rounding of
-   dV alone exceeds the default absolute current tolerance of 1 pA. Thirty
-   times the Newton iteration limit (itl4 100) left both ripple runs stopped
+   1.25e-19 s. At such a step a capacitor's current is C dV / h, and the
+   rounding of dV alone can exceed the default absolute current tolerance of
+   1 pA, which would explain why no smaller step converged. Ten times the
+   Newton iteration limit (itl4 100) left both ripple runs stopped
    at the same instants; abstol 10 pA carried the ss run through but not
    the ff one; abstol 100 pA carried all four through, the ripple runs to
    30 us and the channel runs to 12 us (decks of those CI runs, run by hand
