@@ -34,9 +34,7 @@ xcell ce_drive re we randles_cell cdl=1n
 cvout vout 0 5p
 cvout_ref vout_ref 0 5p
 
-* abstol 100 pA, the current tolerance of each Newton step: at the default 1 pA the runs stopped
-* with timestep too small at start-up events, in runs that moved with each small change;
-* 100 pA carried four such runs through (design notes)
+* at the default abstol of 1 pA runs stopped with timestep too small at start-up events (design notes)
 .options method=gear reltol=1e-3 klu abstol=1e-10
 .control
 set num_threads=1

@@ -35,9 +35,7 @@ xcell ce_cell re we randles_cell cdl=1n
 cvout vout 0 5p
 cvout_ref vout_ref 0 5p
 
-* abstol 1 nA, the current tolerance of each Newton step: at the default 1 pA the runs stopped
-* with timestep too small at start-up events, in runs that moved with each small change; at
-* 100 pA this deck still stopped 1.3 us after DVDD fell, and 1 nA carried it through (design notes)
+* abstol 1 nA: at 100 pA this deck stopped with timestep too small 1.3 us after DVDD fell (design notes)
 .options method=gear reltol=1e-3 klu abstol=1e-9
 * As DVDD collapsed the run stopped with timestep too small at 100 ns steps, at reltol
 * 1e-4, with gmin 1e-10, with backward Euler and with a 1 Tohm shunt on every node;

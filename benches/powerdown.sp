@@ -34,9 +34,7 @@ cvout_ref vout_ref 0 5p
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* abstol 100 pA, the current tolerance of each Newton step: at the default 1 pA the runs stopped
-* with timestep too small at start-up events, in runs that moved with each small change;
-* 100 pA carried four such runs through (design notes)
+* at the default abstol of 1 pA runs stopped with timestep too small at start-up events (design notes)
 .options method=gear reltol=1e-3 klu abstol=1e-10
 .control
 set num_threads=1

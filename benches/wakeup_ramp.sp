@@ -47,9 +47,7 @@ xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* abstol 1 nA, the current tolerance of each Newton step: at the default 1 pA the runs stopped
-* with timestep too small at start-up events, in runs that moved with each small change; at
-* 100 pA this deck still stopped 89 us in at tt, and 1 nA carried it through (design notes)
+* abstol 1 nA: at 100 pA this deck stopped with timestep too small 89 us in at tt (design notes)
 .options method=gear reltol=1e-3 klu abstol=1e-9
 .tran 20n {ramp+170u} 0 100n
 .control

@@ -48,10 +48,8 @@ xload_ctrl ib_ctrl ib_ctrl avdd avdd sg13_hv_pmos w=4u l=2u
 xload_re ib_re ib_re avdd avdd sg13_hv_pmos w=4u l=2u
 xload_vsrc ib_vsrc ib_vsrc avdd avdd sg13_hv_pmos w=4u l=2u
 
-* abstol 100 pA, the current tolerance of each Newton step: at the default 1 pA the runs stopped
-* with timestep too small at start-up events, in runs that moved with each small change; at
-* 100 pA the ss run at 0 C still stopped 3.2 us in, and 1 Tohm shunts on every node carried it
-* through (design notes)
+* abstol 100 pA and node shunts: with abstol alone the ss run at 0 C stopped with timestep too
+* small 3.2 us in (design notes)
 .options method=gear reltol=1e-3 klu abstol=1e-10 rshunt=1e12
 .control
 set num_threads=1

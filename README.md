@@ -33,8 +33,9 @@ If either falls, the loop and every switch open and VALID clears, with the
 bias left on, and the wake-up runs again once both are back. With PD high
 or DVDD absent every switch is open, CE is high impedance and the bias and
 the monitor are off: each level shifter drives its enable low and its
-complement high within 3.2 us of the fall of DVDD (`level_shifter`, on the
-schematic at every corner and at AVDD 3.0 and 3.6 V).
+complement high within 3.2 us of the fall of DVDD (`level_shifter` in the
+clean-clone CI run of commit d0c84d1, on the schematic at every corner and at
+AVDD 3.0 and 3.6 V).
 
 A current beyond full scale, such as the Cdl charge of a fast step of E,
 trips a window comparator on the integrator output at about 0.65 V from
