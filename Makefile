@@ -2,6 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/indigo_redox.toml
 CORE_CONFIG := signoff/indigo_integrator_core.toml
+CROSSINGS_CONFIG := signoff/indigo_redox_crossings.toml
 RECORDS_CONFIG := records/indigo_redox_records.toml
 SEQUENCER := build/rtl/indigo_seq.vvp
 CORE_GDS := build/gds/indigo_integrator_core.gds
@@ -91,17 +92,20 @@ test: build/python.stamp
 pending:
 	@cat signoff/pending
 
-# both configurations at once, the core's log printed after the channel's; the channel's
-# job count is a multiple of three, so that its three planted faults share the cores evenly
+# every configuration at once, the core's and the crossings' logs printed after the channel's;
+# the channel's job count is a multiple of three, so that its three planted faults share the
+# cores evenly, and the crossings take one core beside it
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
 check: build test logic-gates
 	signoff run $(CORE_CONFIG) -j 2 > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CROSSINGS_CONFIG) -j 1 > build/crossings-signoff.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); channel=$$?; \
 	wait $$core; core=$$?; \
-	cat build/core-signoff.log; \
+	wait $$crossings; crossings=$$?; \
+	cat build/core-signoff.log build/crossings-signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	echo "stale records (doc/records.md):"; $(PYTHON) -m indigo_redox.records --stale --config $(RECORDS_CONFIG); stale=$$?; \
-	test $$channel -eq 0 && test $$core -eq 0 && test $$stale -eq 0
+	test $$channel -eq 0 && test $$core -eq 0 && test $$crossings -eq 0 && test $$stale -eq 0
 
 clean:
 	rm -rf build

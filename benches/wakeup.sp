@@ -1,4 +1,4 @@
-indigo-redox wake-up from PD release at E = +0.5 V, then again at E = -0.5 V
+indigo-redox wake-up from PD release at E = e_first, then again at the far end of the range
 .include spice/indigo_redox.sp
 .include spice/indigo_control.sp
 .include spice/indigo_potentiostat.sp
@@ -8,6 +8,8 @@ indigo-redox wake-up from PD release at E = +0.5 V, then again at E = -0.5 V
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
 .param second_release=90u
+.param e_first=0.5
+.param e_second={e_first >= 0 ? -0.5 : 0.5}
 
 * supplies, ripple on AVDD through 1 ohm and 1 nH
 * supplies and references rise from zero, so the operating point is the unpowered one
@@ -26,7 +28,7 @@ vpd pd_source 0 pwl(0 0 0.5u {dvdd} 1u {dvdd} 1.001u 0 80u 0 80.001u {dvdd} {sec
 rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
-vvsrc vsrc_source 0 pwl(0 0 0.5u 1.75 81u 1.75 82u 0.75)
+vvsrc vsrc_source 0 pwl(0 0 0.5u {1.25+e_first} 81u {1.25+e_first} 82u {1.25+e_second})
 rvsrc vsrc_source vsrc 1k
 
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox

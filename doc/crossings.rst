@@ -242,4 +242,8 @@ other rows were run before that change, which touched only the CDS amplifier.
 
 The whole-channel benches (channel, channel_typ, linearity, ripple, wakeup,
 powerdown, dvdd_absent, dvdd_loss, wakeup_ramp, zero_drift) were not run at
-the crossings.
+the crossings above. The wake-up runs in CI at one more crossing, ff_wcs
+(ff, AVDD 3.6 V, 85 C, wcs passives, DVDD 1.32 V), where the bias current is
+lowest, from the configuration ``signoff/indigo_redox_crossings.toml``. Its
+rows hold the wake-up row's limits with the first wake-up at E = +0.5, -0.1
+and -0.5 V, each followed by a second one at the far end of the range.

@@ -18,8 +18,8 @@ def test_records_run_at_the_locked_corners():
     assert corners("records/indigo_redox_records.toml") == corners("signoff/indigo_redox.limits.toml")
 
 
-def test_both_channel_configurations_include_the_shared_part():
+def test_every_channel_configuration_includes_the_shared_part():
     part = "signoff/parts/indigo_redox_channel.toml"
-    for name in ("signoff/indigo_redox.toml", "records/indigo_redox_records.toml"):
+    for name in ("signoff/indigo_redox.toml", "records/indigo_redox_records.toml", "signoff/indigo_redox_crossings.toml"):
         included = tomllib.loads((ROOT / name).read_text())["include"]
         assert part in ([included] if isinstance(included, str) else included), name

@@ -188,7 +188,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it runs |
 |---|---|
 | `make typ` | the whole channel at typical: the triangle record on transistors with the sequencer acting |
-| `make check` | what CI runs: the sequencer, gate netlist and layout builds, the pytest suite, and `signoff run` on both configurations side by side, `signoff/indigo_redox.toml` (every row of the specification and the block rows) and `signoff/indigo_integrator_core.toml` (the drawn core) |
+| `make check` | what CI runs: the sequencer, gate netlist and layout builds, the pytest suite, and `signoff run` on the three configurations side by side, `signoff/indigo_redox.toml` (every row of the specification and the block rows), `signoff/indigo_integrator_core.toml` (the drawn core) and `signoff/indigo_redox_crossings.toml` (whole-channel rows at crossings beyond the three corners) |
 
 `make build` compiles the sequencer RTL for ngspice's d_cosim, synthesises
 it with the flow's own synthesis step into kit cells for the power-down
