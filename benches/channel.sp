@@ -7,7 +7,7 @@ indigo-redox whole channel, cell currents over +-500 nA with logic ripple
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=59.7u
+.param record_start=64.7u
 .param level=40u
 .param ripple_phase=0
 .param cdl=1n
@@ -61,7 +61,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 269.5u 0 100n
+tran 20n 274.5u 0 100n
 write channel.raw v(vsrc_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) v(valid) i(vwe_sense) i(vavdd) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -13,7 +13,7 @@ vavdd avdd_source 0 pwl(0 0 0.5u {vdd})
 vripple avdd_ripple avdd_source pulse(-15m 15m 0 1n 1n {0.5/3.3e6-1n} {1/3.3e6})
 rsupply avdd_ripple avdd_wire 1
 lsupply avdd_wire avdd 1n
-vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd} 55u {dvdd} 56u 0)
+vdvdd dvdd_source 0 pwl(0 0 0.5u {dvdd} 60u {dvdd} 61u 0)
 rdvdd dvdd_source dvdd 1
 
 * the clock comes from logic on the same 1.2 V supply, so its last pulse ends as DVDD
@@ -25,8 +25,8 @@ rpd pd_source pd 50
 vvref vref_source 0 pwl(0 0 0.5u 1.25)
 rvref vref_source vref 1k
 
-* the command ramps from 45 us, 100 nA through Cdl while DVDD is lost
-vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 45u 1.25 85u {1.25+0.1e3*40u})
+* the command ramps from 50 us, 100 nA through Cdl while DVDD is lost
+vvsrc vsrc_source 0 pwl(0 0 0.5u 1.25 50u 1.25 90u {1.25+0.1e3*40u})
 rvsrc vsrc_source vsrc 1k
 
 xdut avdd dvdd 0 ce re we vsrc vref vout clk pd valid vout_ref indigo_redox
@@ -46,12 +46,12 @@ set xtrtol=7
 save i(vavdd) i(vce_sense) v(avdd) v(valid) v(xdut.bias_en) v(xdut.bias_enb) v(xdut.xpotentiostat.loop) v(xdut.xpotentiostat.loopb)
 + v(xdut.xreadout.rst) v(xdut.xreadout.rstb) v(xdut.xreadout.park) v(xdut.xreadout.parkb)
 + v(xdut.xreadout.az) v(xdut.xreadout.azb) v(xdut.xreadout.sh) v(xdut.xreadout.shb)
-tran 20n 80u 0 5n
+tran 20n 85u 0 5n
 
 * the channel was converting when DVDD fell
-meas tran valid_before max v(valid) from=43u to=55u
-meas tran iavdd avg i(vavdd) from=75u to=80u
-meas tran ice avg i(vce_sense) from=75u to=80u
+meas tran valid_before max v(valid) from=48u to=60u
+meas tran iavdd avg i(vavdd) from=80u to=85u
+meas tran ice avg i(vce_sense) from=80u to=85u
 let avdd_level = v(avdd)[length(time)-1]
 
 * every shifter's enable and complement at the end of the run

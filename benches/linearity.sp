@@ -5,7 +5,7 @@ indigo-redox readout linearity, nine cell currents over +-500 nA
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=59.7u
+.param record_start=64.7u
 .param level=30u
 .param step={level*0.125e3}
 
@@ -69,7 +69,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 337.5u 0 100n
+tran 20n 342.5u 0 100n
 write linearity.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -5,7 +5,7 @@ indigo-redox readout memory of the previous conversion, cell current alternating
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=52.8u
+.param record_start=57.8u
 .param frame=10u
 .param step=5m
 
@@ -68,7 +68,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(v.xreplica.vreplica)
-tran 20n 190u 0 100n
+tran 20n 195u 0 100n
 write memory.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(v.xreplica.vreplica)
 .endc
 .end

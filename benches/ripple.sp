@@ -7,7 +7,7 @@ indigo-redox supply rejection, shift at 100 nA with AVDD ripple at four phases a
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=59.7u
+.param record_start=64.7u
 .param segment=20u
 .param clean=30u
 .param ripple_period={1/3.3e6}
@@ -66,7 +66,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
-tran 20n 180u 0 100n
+tran 20n 185u 0 100n
 write ripple.raw v(valid) v(vsrc_source) v(gate_0) v(gate_1) v(gate_2) v(gate_3) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica) i(v.xreplica_pins.vreplica)
 .endc
 .end

@@ -10,10 +10,10 @@ indigo-redox steps of E across the range, and a wake-up from an electrode left c
 * E from -0.5 V to +0.5 V and back, each in 20 us, then PD for 10 us, far shorter
 * than Rct*Cdl, while the command returns to +0.5 V
 .param edge=20u
-.param rise_start=50.3u
-.param fall_start=142.3u
-.param pd_start=234.3u
-.param pd_stop=244.3u
+.param rise_start=55.3u
+.param fall_start=147.3u
+.param pd_start=239.3u
+.param pd_stop=249.3u
 
 * supplies, ripple on AVDD through 1 ohm and 1 nH
 * supplies and references rise from zero, so the operating point is the unpowered one
@@ -51,7 +51,7 @@ set num_threads=1
 set xtrtol=7
 set filetype=ascii
 save v(pd) v(valid) v(vout) v(vout_ref) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
-tran 20n 317u
+tran 20n 322u
 write step.raw v(pd) v(valid) v(vout) v(vout_ref) v(we) v(re) v(vsrc_source) v(vref_source) v(xdut.xreadout.az) v(xdut.xreadout.sh) v(xdut.over) i(v.xreplica.vreplica)
 .endc
 .end

@@ -48,8 +48,8 @@ xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* at the default abstol of 1 pA runs stopped with timestep too small at start-up events (design notes)
-.options method=gear reltol=1e-3 klu rshunt=1e12 abstol=1e-10
+* abstol 1 nA: at 100 pA the ss run stopped with timestep too small as the CDS amplifier started (design notes)
+.options method=gear reltol=1e-3 klu rshunt=1e12 abstol=1e-9
 * without the 1 Tohm shunts the ss run stopped with timestep too small as the bias started,
 * at reltol 1e-3 and at 1e-4 (design notes)
 .control

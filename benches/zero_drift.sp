@@ -5,7 +5,7 @@ zero drift: readout at zero current, then 400 nA for its gain, at one temperatur
 .include benches/sequencer_bridges.sp
 .model indigo_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/indigo_seq.vvp"]
 
-.param record_start=53.5u
+.param record_start=58.5u
 .param level=30u
 .param step={level*0.125e3}
 
@@ -57,7 +57,7 @@ set xtrtol=7
 set filetype=ascii
 option temp=$TEMPERATURE
 save v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica)
-tran 20n 80.5u 0 100n
+tran 20n 85.5u 0 100n
 write zero_drift.raw v(valid) v(vsrc_source) v(xreadout.az) v(xreadout.sh) v(vout) v(vout_ref) i(vwe_sense) i(v.xreplica.vreplica)
 .endc
 .end

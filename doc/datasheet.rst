@@ -149,16 +149,16 @@ with both flags high from the start.
      - 6.3 us
    * - first conversion frame, RST opens at its tick 8
      - RST falls
-     - 76
-     - 23.8 us
+     - 92
+     - 28.8 us
    * - first CDS pair complete
      - S2
-     - 100
-     - 31.3 us
+     - 116
+     - 36.3 us
    * - second CDS pair complete
      - VALID
-     - 132
-     - 41.3 us
+     - 148
+     - 46.3 us
 
 VALID waits for the second pair, because the first conversion carries the
 tail of the cell's step from rest to E. The supply monitor compares a

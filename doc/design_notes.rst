@@ -143,6 +143,20 @@ RE buffer phase margin fell to 54 degrees.
    It followed the larger pair and load. A 6 pF Miller capacitor with a
    3 kOhm nulling resistor restored it.
 
+The wake-up missed its row at ff with wcs passives.
+   At ff, 3.6 V and 85 C with wcs passives, where the bias current is
+   lowest, the first ramp after a wake-up at E = -0.5 V tripped over-range
+   (VALID at 51.2 us) and the first held output at +0.5 V read up to
+   6.2 %FS. Cdl was still charging when RST first opened. The 10 uA
+   reference took about 10 us to pull the control amplifier's 22 pF bias
+   filter down from AVDD, so at -0.5 V the amplifier was still slewing its
+   follower output when the loop closed, and it drove the cell the wrong
+   way first. The integrator in reset then moves at most twice its fold
+   current, about 50 uA at that corner, so the 0.5 nC step of Cdl takes
+   10 us. The filter is now a single 7.35 pF unit behind 150 kOhm, the same
+   1.1 us, and conversions start 64 ticks after LOOP rather than 48, which
+   puts VALID at tick 148 (46.3 us).
+
 Noise estimate
 --------------
 
@@ -1076,3 +1090,11 @@ The cell potential bench lost its operating point at ss.
    loop and ripple decks already do. ``signoff sim signoff/indigo_redox.toml
    potentiostat_dc --corner ss`` then read 0.68 mV, and 2.97 mV worst over
    its 30 mismatch samples at ss.
+
+The wake-up deck stopped at ss as the CDS amplifier started.
+   With the control amplifier's single-unit bias filter, ``wakeup`` at ss
+   stopped with "timestep too small" 3.24 us in, while the CDS amplifier's
+   tail and fold nodes fell from AVDD, its input x still open before the
+   loop closes. Run by hand with ``ngspice -b``, the same deck ran through
+   without KLU (0.136 %FS) and with KLU at abstol 1 nA (0.133 %FS). The
+   wake-up deck now runs at 1 nA, as ``dvdd_loss`` and ``wakeup_ramp`` do.

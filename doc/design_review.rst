@@ -46,7 +46,7 @@ Findings of the first review
      - Closing the loop steps the resting cell by the whole E, and the first
        held output after wake-up was not settled.
      - serious
-     - Conversions start 48 ticks after LOOP, and VALID follows the second
+     - Conversions start 64 ticks after LOOP, and VALID follows the second
        CDS pair.
      - ``wakeup`` at E = +0.5 V and -0.5 V at every corner, the slow-cold
        crossing being the ss corner itself.
@@ -482,3 +482,23 @@ place.
      - The model computes the weight from the simulated spectrum.
      - Gapless integration: the model's noise against the ``.noise``
        estimate.
+
+Whole-channel runs at the crossings
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ff with wcs passives, 3.6 V and 85 C, Cdl still charged at the
+       first RST opening.
+     - serious
+     - One-unit bias filter in the control amplifier, conversions 64 ticks
+       after LOOP.
+     - The wake-up rows of ``signoff/indigo_redox_crossings.toml``.

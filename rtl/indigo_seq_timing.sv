@@ -7,7 +7,7 @@ package indigo_seq_timing;
   // wake-up, counted from the release of PD
   localparam int BiasTick = 2;
   localparam int LoopTick = 16;
-  localparam int SettleTicks = 48;
+  localparam int SettleTicks = 64;
   localparam int WarmFrames = 2;
 
   // conversion frame

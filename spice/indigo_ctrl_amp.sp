@@ -8,12 +8,12 @@ xr5 avdd s5 vss rppd w=1u l=47.5u b=0 ; a quarter of xrb
 xm7 out bias s7 avdd sg13_hv_pmos w=54u l=1u ng=6 ; 180 uA, drives the cell step and the follower load
 xr7 avdd s7 vss rppd w=6u l=63u b=0 ; an eighteenth of xrb
 
-* The gates of xm5 and xm7 hang from avdd on a large capacitor behind a
-* resistor, so they follow the supply ripple and xm7 does not inject it into ce.
-xrf ib bias vss rppd w=0.5u l=96u b=0 ; 50 kohm
-xcf1 avdd bias cap_cmim w=70u l=70u ; three 7.35 pF units, 1.1 us with xrf
-xcf2 avdd bias cap_cmim w=70u l=70u
-xcf3 avdd bias cap_cmim w=70u l=70u
+* The gates of xm5 and xm7 hang from avdd on a capacitor behind a resistor, so
+* they follow the supply ripple and xm7 does not inject it into ce. The
+* capacitor is a single unit because the 10 uA reference must pull it about
+* 1.8 V down from avdd at each wake-up before the loop closes.
+xrf ib bias vss rppd w=0.5u l=288u b=0 ; 150 kohm
+xcf1 avdd bias cap_cmim w=70u l=70u ; 7.35 pF, 1.1 us with xrf
 
 * input pair, + on vref
 xm1 d1 sum tail tail sg13_hv_pmos w=260u l=3u ng=26 ; near weak inversion, 780 um2 for offset and 1/f noise
