@@ -78,7 +78,8 @@ Pins
    * - PD
      - input
      - DVDD
-     - power-down, active high, also the sequencer reset
+     - power-down, active high, also the sequencer's only reset; must be
+       high while DVDD rises
    * - VALID
      - output
      - DVDD
@@ -162,12 +163,17 @@ with both flags high from the start.
 
 VALID waits for the second pair, because the first conversion carries the
 tail of the cell's step from rest to E. The supply monitor compares a
-divider of AVDD with VREF and holds AVDD_OK low below its trip, so PD may
-stay low while AVDD ramps. If BIAS_OK or AVDD_OK falls once the loop is
-closed, the loop and every switch open and VALID clears at the next ticks,
-with the bias left on, and the wake-up runs again from the loop closure
-once both are high. If CLK stops during integration the integrator rails
-and WE is released.
+divider of AVDD with VREF and holds AVDD_OK low below its trip, so with
+DVDD up PD may stay low while AVDD ramps. If BIAS_OK or AVDD_OK falls once
+the loop is closed, the loop and every switch open and VALID clears at the
+next ticks, with the bias left on, and the wake-up runs again from the loop
+closure once both are high. If CLK stops during integration the integrator
+rails and WE is released.
+
+PD must be high while DVDD rises. It is the sequencer's only reset. With
+PD low while DVDD rises the sequencer can start in a state in which VALID
+never rises, or rises on an unsettled conversion or while AVDD is out of
+range.
 
 .. image:: plots/wakeup.png
    :width: 80%
@@ -195,9 +201,9 @@ Supply monitor and safe states
 The supply monitor compares a divider of AVDD with VREF. It starts with the
 bias at BIAS_EN, holds AVDD_OK low until its own bias has settled, and
 draws only leakage while BIAS_EN is low. The sequencer closes the loop only
-once AVDD_OK and BIAS_OK are both high, so PD may stay low while AVDD
-ramps. The figures of this section and of Output zero come from the
-``supply_monitor``, ``wakeup_ramp``, ``level_shifter``, ``dvdd_absent``,
+once AVDD_OK and BIAS_OK are both high, so with DVDD up PD may stay low
+while AVDD ramps. The figures of this section and of Output zero come from
+the ``supply_monitor``, ``wakeup_ramp``, ``level_shifter``, ``dvdd_absent``,
 ``dvdd_loss``, ``zero_drift`` and ``sample_hold_dc`` benches of the
 clean-clone CI run named in Sources, on the schematics with the integrator
 core as its extracted layout, but for the 1 ms ramp, which is a record.
@@ -372,11 +378,16 @@ The transistor gain in the table is the model bench's own conversion of +400 and
 stage and the follower (57 ns) costs 1.15%, the charge that Cdl takes back
 when WE steps at RST 0.62%, and the finite gain of both amplifiers 0.05%.
 
-The conversion rate may be set from 69.5 kHz (tt; 58.8 kHz at ss and
-82.0 kHz at ff) to 125 kHz, the clock being 32 times the rate. Below that
-range full scale ramps the integrator past its over-range trip by S2, and
+The specification's rows hold at 100 kHz. The conversion rate may be set
+from 75.3 kHz (tt; 63.7 kHz at ss and 88.9 kHz at ff) to 125 kHz, the clock
+being 32 times the rate. Below that range full scale ramps the integrator
+past its over-range trip before RST closes, 26 ticks after it opened, and
 above it the sequencer is not timed (model, and the flow's 4 MHz
-constraint). The model refuses a rate outside the range.
+constraint). The model refuses a rate outside the range. At 125 kHz the
+wake-up is 20% shorter, and its first held outputs miss the wake-up row's
+1 %FS at fast transistors with wcs passives (6.1 %FS at ff_wcs, 0.39 %FS
+at ss, transistors, the ``wakeup`` deck with a 4 MHz clock run by hand on
+the sources of commit 1fe7c9d).
 
 Over-range current
 ------------------
@@ -460,9 +471,11 @@ Current and power
      - all
      - transistors, the power-down record
    * - DVDD with PD asserted, CLK running
-     - 2,453 nA at tt, 1,937 nA at ss, 4,430 nA at ff
+     - at least 2,453 nA at tt, 1,937 nA at ss, 4,430 nA at ff
      - all
-     - transistors, the sequencer as its synthesised kit cells
+     - transistors, the sequencer as its synthesised kit cells; lower
+       bounds, because the deck integrates with gear and steps of up to
+       100 ns, which under-read the charge of the clock edges
    * - DVDD with PD asserted, CLK stopped
      - 26 nA at tt, 2.0 nA at ss, 1,291 nA at ff
      - all

@@ -182,7 +182,7 @@ class Frame:
 
     @property
     def ramp(self):
-        """RST opening to S2, the integrator's whole excursion."""
+        """RST opening to S2."""
         return (TICKS["FrameTicks"] - TICKS["ResetOpenTick"]) * self.tick
 
 
@@ -356,8 +356,8 @@ def overrange_current(parameters, frame=Frame()):
 
 
 def slowest_rate(parameters):
-    """Full scale must reach S2 inside the over-range trip, and a longer frame ramps further."""
-    ramp_share = (TICKS["FrameTicks"] - TICKS["ResetOpenTick"]) / TICKS["FrameTicks"]
+    """Full scale must stay inside the over-range trip until RST closes, and a longer frame ramps further."""
+    ramp_share = (TICKS["FrameTicks"] - TICKS["ResetOpenTick"] + TICKS["ResetTick"]) / TICKS["FrameTicks"]
     return ramp_share * FULL_SCALE / (min(parameters.trip_high_v, parameters.trip_low_v) * parameters.cint)
 
 

@@ -172,6 +172,15 @@ def test_rate_scales_the_frame():
     assert frame.ramp == pytest.approx(15e-6)
 
 
+def test_slowest_rate_counts_the_ramp_until_rst_closes():
+    parameters = round_parameters()
+    # 500 nA over 26 of 32 ticks must stay inside 0.6 V on 8 pF: 26/32 x 500 nA / 4.8 pC
+    assert model.slowest_rate(parameters) == pytest.approx(26 / 32 * 500e-9 / 4.8e-12)
+    model.check_frame(parameters, 85e3)
+    with pytest.raises(model.ModelError, match="over-range"):
+        model.check_frame(parameters, 84e3)
+
+
 def test_prediction_refuses_what_the_frame_cannot_make():
     parameters = round_parameters()
     with pytest.raises(model.ModelError, match="full scale"):

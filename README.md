@@ -148,9 +148,11 @@ from the sequencer, and the summing resistors R1 and R2 drawn ten times too
 long, which the model's noise catches at 183.6 to 204.9 pA over the
 corners.
 
-The DVDD current with PD asserted, reported without a limit, is 1.9 to
-4.4 uA with CLK running and the sequencer as its synthesised kit cells,
-because PD resets the flip-flops but does not stop their clock. With CLK
+The DVDD current with PD asserted, reported without a limit, is at least
+1.9 to 4.4 uA with CLK running and the sequencer as its synthesised kit
+cells, because PD resets the flip-flops but does not stop their clock. These
+are lower bounds, because the power-down deck integrates with gear and
+steps of up to 100 ns, which under-read the charge of the clock edges. With CLK
 stopped it is 2.0 nA at ss to 1.29 uA at ff. The conversion gain in the
 channel record was -0.756 mV/nA at tt, -0.687 at ss and -0.838 at ff,
 because Cint follows the capacitor corner. Each window that holds a corner
@@ -178,7 +180,7 @@ the currents, the noise and the area, with plots in `doc/plots/`.
 | VOUT | output | AVDD | held output, falls by about 0.76 mV for each nA that leaves WE |
 | VOUT_REF | output | AVDD | zero-current level of VOUT from a replica of the hold follower; the result is VOUT - VOUT_REF |
 | CLK | input | DVDD | 3.2 MHz master clock |
-| PD | input | DVDD | power-down, active high, also the sequencer reset |
+| PD | input | DVDD | power-down, active high, also the sequencer's only reset; must be high while DVDD rises |
 | VALID | output | DVDD | high while VOUT holds a settled conversion, low while AVDD is out of its range |
 
 ## Commands
