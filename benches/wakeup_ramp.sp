@@ -47,8 +47,8 @@ xreplica vsrc_source vref_source randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* abstol 1 nA: at 100 pA this deck stopped with timestep too small 89 us in at tt (design notes)
-.options method=gear reltol=1e-3 klu abstol=1e-9
+* reltol 1e-4 and abstol 1 nA: at 1e-3 and 100 pA this deck stopped with timestep too small 89.4 us in at tt (design notes)
+.options method=gear reltol=1e-4 klu abstol=1e-9
 .tran 20n {ramp+170u} 0 100n
 .control
 set num_threads=1

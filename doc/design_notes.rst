@@ -1098,3 +1098,13 @@ The wake-up deck stopped at ss as the CDS amplifier started.
    loop closes. Run by hand with ``ngspice -b``, the same deck ran through
    without KLU (0.136 %FS) and with KLU at abstol 1 nA (0.133 %FS). The
    wake-up deck now runs at 1 nA, as ``dvdd_loss`` and ``wakeup_ramp`` do.
+
+The ramp wake-up stopped again 89.4 us in.
+   With the one-unit bias filter, the 100 us ramp of ``wakeup_ramp`` at tt
+   stopped at 89.44 us, the instant at which it had stopped at 100 pA, as
+   the loop closed with AVDD near 2.95 V and the integrator's left branch
+   ran out of current. Run by hand to 95 us, it stopped at the same instant
+   without KLU, with 1 Tohm shunts and with gmin 1e-11, and at 89.44 us with
+   abstol 10 nA. Only reltol 1e-4 carried it through, and the whole deck
+   then took 10.8 minutes and read 29.75 us and 0.019 %FS. The deck runs at
+   reltol 1e-4.
