@@ -46,10 +46,9 @@ cvout_ref vout_ref 0 5p
 * the replica takes its command from the sources, as the user gives it
 xreplica vsrc_source vref_source randles_replica
 
-* KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* abstol 1 nA: at 100 pA the ss run stopped with timestep too small as the CDS amplifier started (design notes)
-.options method=gear reltol=1e-3 klu rshunt=1e12 abstol=1e-9
+* no KLU: with it the ss run stopped with timestep too small as the CDS amplifier started (design notes)
+.options method=gear reltol=1e-3 rshunt=1e12 abstol=1e-10
 * without the 1 Tohm shunts the ss run stopped with timestep too small as the bias started,
 * at reltol 1e-3 and at 1e-4 (design notes)
 .control

@@ -1095,9 +1095,13 @@ The wake-up deck stopped at ss as the CDS amplifier started.
    With the control amplifier's single-unit bias filter, ``wakeup`` at ss
    stopped with "timestep too small" 3.24 us in, while the CDS amplifier's
    tail and fold nodes fell from AVDD, its input x still open before the
-   loop closes. Run by hand with ``ngspice -b``, the same deck ran through
-   without KLU (0.136 %FS) and with KLU at abstol 1 nA (0.133 %FS). The
-   wake-up deck now runs at 1 nA, as ``dvdd_loss`` and ``wakeup_ramp`` do.
+   loop closes. With KLU at abstol 1 nA, as ``dvdd_loss`` runs, the tt run
+   stopped 85 ns in, the ff run 1.8 us after its second PD release, and the
+   ss run ended with a time reversal in the Icarus shim, which voids it
+   (clean-clone CI run of commit 814bee2). With KLU at reltol 1e-4 the ff
+   run stopped 7.19 us in. Without KLU, at 100 pA, every run went through
+   at tt, ss, ff and ff_wcs (``signoff sim`` of both configurations), and
+   the wake-up deck now runs without KLU.
 
 The ramp wake-up stopped again 89.4 us in.
    With the one-unit bias filter, the 100 us ramp of ``wakeup_ramp`` at tt
