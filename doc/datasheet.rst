@@ -234,12 +234,12 @@ core as its extracted layout, but for the 1 ms ramp, which is a record.
      - transistors
    * - BIAS_EN to AVDD_OK with AVDD in range
      - 3 us
-     - 0.26 to 0.50 us
+     - 0.26 to 0.51 us
      - transistors
 
 With AVDD ramped from zero over 100 us and PD low from the start, VALID
-comes 24.8 us after AVDD is within 1% of its final level, and the first
-held output is within 0.022 %FS of its settled value (``wakeup_ramp``,
+comes 29.8 us after AVDD is within 1% of its final level, and the first
+held output is within 0.019 %FS of its settled value (``wakeup_ramp``,
 tt). In a 1 ms ramp the first VALID comes with AVDD at 2.985 V and its
 output is 1.64 %FS from the settled one, because the output held while AVDD
 still rises carries part of the ramp (records' ``wakeup_ramp`` at tt, run by
@@ -282,11 +282,11 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - transistors
    * - AVDD current 20 us after DVDD is lost while converting
      - 200 nA
-     - 45.4 nA at tt
+     - 76.5 nA at tt
      - transistors
    * - CE current into the cell, the same moment
      - 10 nA
-     - 0.044 nA at tt
+     - 0.050 nA at tt
      - transistors
 
 Output zero
@@ -307,11 +307,11 @@ gate on VREF. The replica adds 12.5 uA to the AVDD current.
      - Source
    * - zero of VOUT - VOUT_REF, readout at zero current with ripple, 0 and 85 C
      - none
-     - -0.65 to -0.50 mV over the corners
+     - 0.56 to 0.69 mV over the corners
      - transistors
    * - move of that zero from 0 to 85 C, referred to the input
      - 2 nA
-     - 0.068 nA at tt, 0.033 nA at ss, 0.088 nA at ff
+     - 0.020 nA at tt, 0.0015 nA at ss, 0.061 nA at ff
      - transistors
    * - follower pair offset, 30 mismatch samples at tt
      - none
@@ -358,13 +358,13 @@ not a limit.
      - 0.7033
      - 0.6900
      - 0.6917
-     - 0.25%
+     - 0.24%
    * - ff
      - 7.341
      - 0.8583
      - 0.8423
      - 0.8438
-     - 0.18%
+     - 0.17%
 
 The plot shows the held output and its error against each corner's
 best-fit line over the nine currents of the linearity record (transistors).
@@ -471,13 +471,13 @@ Current and power
      - all
      - transistors, the power-down record
    * - DVDD with PD asserted, CLK running
-     - at least 2,453 nA at tt, 1,937 nA at ss, 4,430 nA at ff
+     - at least 2,501 nA at tt, 2,173 nA at ss, 4,807 nA at ff
      - all
      - transistors, the sequencer as its synthesised kit cells; lower
        bounds, because the deck integrates with gear and steps of up to
        100 ns, which under-read the charge of the clock edges
    * - DVDD with PD asserted, CLK stopped
-     - 26 nA at tt, 2.0 nA at ss, 1,291 nA at ff
+     - 26 nA at tt, 2.0 nA at ss, 1,265 nA at ff
      - all
      - the same run
 
@@ -507,20 +507,20 @@ extracted layout.
      - WE side
      - 1/f
    * - tt
-     - 117.4
-     - 106.9
+     - 118.3
+     - 107.8
      - 24.4
-     - 31.7
+     - 32.2
    * - ss
-     - 108.6
-     - 98.1
+     - 109.4
+     - 98.8
      - 24.0
-     - 30.6
+     - 31.0
    * - ff
-     - 131.2
-     - 120.4
+     - 132.6
+     - 121.7
      - 25.9
-     - 33.9
+     - 34.8
 
 The RE side (the control amplifier, the summing resistors and the two
 buffers) dominates. The plot shows the current-noise density of each group
@@ -533,10 +533,10 @@ Supply ripple
 -------------
 
 A 30 mVpp, 3.3 MHz square with 1 ns edges on AVDD, through 1 Ohm and 1 nH,
-shifts the output at 100 nA by at most 1.01 nA (ff, ripple phase 0,
+shifts the output at 100 nA by at most 1.10 nA (ff, ripple phase 0,
 transistors). Each locked ripple phase runs four gated segments a sixteenth
 of a period apart, so each corner is sampled at 16 phases. The model's
-shift, 0.59 to 0.71 nA over the corners, takes only the ripple at RE and WE
+shift, 0.79 to 1.02 nA over the corners, takes only the ripple at RE and WE
 through the cell and reads below the transistors.
 
 .. image:: plots/ripple.png
@@ -558,10 +558,10 @@ Cyclic voltammetry on the model
 Randles cell (Rs 1 kOhm, Cdl 1 nF, Rct 1 MOhm) with a reversible
 surface-bound couple at E0 = 0 V whose peak is 250 nA, at 100 kHz, which is
 2,000,000 conversions at tt. Each conversion is read back with the model's
-own gain. The largest error against the cell's own current is 0.130 %FS,
-the model's worst ripple shift of 0.66 nA. The model's noise, drawn white
+own gain. The largest error against the cell's own current is 0.179 %FS,
+the model's worst ripple shift of 0.91 nA. The model's noise, drawn white
 from conversion to conversion and scaled to its in-band estimate, is
-2.64 nA rms a conversion and 119 pA rms in 1 to 100 Hz in the record. The
+2.66 nA rms a conversion and 120 pA rms in 1 to 100 Hz in the record. The
 record is a model figure.
 
 .. image:: plots/cv_record.png
@@ -595,7 +595,7 @@ Sources
    * - Source
      - Run
    * - transistors
-     - the clean-clone CI run of commit d0c84d1 (``.ci/run``, ``signoff run
+     - the clean-clone CI run of commit 42503f1 (``.ci/run``, ``signoff run
        signoff/indigo_redox.toml``), with the integrator core as its
        extracted layout and every other block as its schematic
    * - drawn core

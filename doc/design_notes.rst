@@ -155,7 +155,10 @@ The wake-up missed its row at ff with wcs passives.
    current, about 50 uA at that corner, so the 0.5 nC step of Cdl takes
    10 us. The filter is now a single 7.35 pF unit behind 150 kOhm, the same
    1.1 us, and conversions start 64 ticks after LOOP rather than 48, which
-   puts VALID at tick 148 (46.3 us).
+   puts VALID at tick 148 (46.3 us). The single unit holds the gates of xm5
+   and xm7 to AVDD less firmly, and the 3.3 MHz ripple at CE and RE rose
+   from 13.3 to 26.6 uV at ff against the 42 uV allocation (clean-clone CI
+   runs of commits d0c84d1 and 42503f1).
 
 Noise estimate
 --------------

@@ -34,7 +34,7 @@ bias left on, and the wake-up runs again once both are back. With PD high
 or DVDD absent every switch is open, CE is high impedance and the bias and
 the monitor are off: each level shifter drives its enable low and its
 complement high within 3.2 us of the fall of DVDD (`level_shifter` in the
-clean-clone CI run of commit d0c84d1, on the schematic at every corner and at
+clean-clone CI run of commit 42503f1, on the schematic at every corner and at
 AVDD 3.0 and 3.6 V).
 
 A current beyond full scale, such as the Cdl charge of a fast step of E,
@@ -48,7 +48,7 @@ that saw over-range and returns after two clean conversions, as at wake-up.
 
 The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 0 C with wcs passives, ff 3.6 V 85 C with bcs passives), from the
-clean-clone CI run of commit d0c84d1 on 2026-12-24 (`.ci/run`, which runs
+clean-clone CI run of commit 42503f1 on 2026-12-25 (`.ci/run`, which runs
 `make check`). Every analog block is transistors. The integrator core is
 its extracted layout, which Magic extracts from
 `build/gds/indigo_integrator_core.gds`, and every other block is its
@@ -63,22 +63,24 @@ with the supply monitor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.0234 %FS | tt | transistors |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.0265 %FS | ss | transistors |
-| linearity, readout wrapper | 0.5 %FS | 0.0104 %FS | ss | transistors |
-| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.01 nA | ff, ripple phase 0 | transistors |
+| channel_typ, triangle record | 0.5 %FS | 0.0238 %FS | tt | transistors |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.0197 %FS | ss | transistors |
+| linearity, readout wrapper | 0.5 %FS | 0.0110 %FS | ss | transistors |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.10 nA | ff, ripple phase 0 | transistors |
 | cell potential error | 15 mV | 0.721 mV | ss | transistors |
-| cell potential error, 30 mismatch samples | 15 mV | 2.44 mV | tt, sample 11 | transistors |
+| cell potential error, 30 mismatch samples | 15 mV | 3.52 mV | tt, sample 16 | transistors |
 | potentiostat loop phase margin | 50 deg min | 74.9 deg | ff, Cdl 1 nF, in reset | transistors |
-| wake-up, PD release to VALID | 50 us | 41.2 us | ss | transistors |
-| wake-up, first held output | 1 %FS | 0.671 %FS | ss | transistors |
-| wake-up in a 100 us AVDD ramp, AVDD in range to VALID | 50 us | 24.8 us | tt | transistors |
-| wake-up in a 100 us AVDD ramp, first held output | 1 %FS | 0.0216 %FS | tt | transistors |
+| wake-up, PD release to VALID | 50 us | 46.2 us | ss | transistors |
+| wake-up, first held output | 1 %FS | 0.136 %FS | ss | transistors |
+| wake-up at ff with wcs passives, PD release to VALID | 50 us | 46.2 us | ff_wcs | transistors |
+| wake-up at ff with wcs passives, first held output | 1 %FS | 0.341 %FS | ff_wcs, E = -0.5 V first | transistors |
+| wake-up in a 100 us AVDD ramp, AVDD in range to VALID | 50 us | 29.8 us | tt | transistors |
+| wake-up in a 100 us AVDD ramp, first held output | 1 %FS | 0.0193 %FS | tt | transistors |
 | wake-up in a 100 us AVDD ramp, VALID while BIAS_OK or AVDD_OK is low | 0 | 0 | tt | transistors |
 | AVDD current with PD asserted | 200 nA | 24 nA | ff | transistors |
 | active AVDD current | 1.4 mA | 1.32 mA | tt | transistors |
-| noise, 1 to 100 Hz, estimate | 150 pA | 131 pA | ff | model |
-| model's gain against the transistors' | 1 % | 0.247 % | ss | model and transistors |
+| noise, 1 to 100 Hz, estimate | 150 pA | 133 pA | ff | model |
+| model's gain against the transistors' | 1 % | 0.241 % | ss | model and transistors |
 | RE buffer phase margin | 50 deg min | 70.9 deg | ff | transistors |
 | integrator phase margin, CE from the potentiostat | 50 deg min | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
 | CDS stage phase margin | 50 deg min | 70.4 deg | ff, auto-zero | transistors |
@@ -101,12 +103,12 @@ with the supply monitor.
 | highest enable, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
 | lowest complement below AVDD, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
 | CE pin current, CE at VREF +-0.5 V, DVDD absent | 10 nA | 0.466 nA | ff | transistors |
-| VALID before DVDD is removed while converting | 0.6 V min | 1.22 V | tt | transistors |
-| AVDD current 20 us after DVDD is lost while converting | 200 nA | 45.4 nA | tt | transistors |
+| VALID before DVDD is removed while converting | 0.6 V min | 1.20 V | tt | transistors |
+| AVDD current 20 us after DVDD is lost while converting | 200 nA | 76.5 nA | tt | transistors |
 | highest enable 25 us after that loss | 300 mV | under 0.001 mV | tt | transistors |
-| lowest complement below AVDD 25 us after that loss | 300 mV | under 0.001 mV | tt | transistors |
-| CE current into the cell 20 us after that loss | 10 nA | 0.0437 nA | tt | transistors |
-| zero of VOUT - VOUT_REF, move from 0 to 85 C, input-referred | 2 nA | 0.0884 nA | ff | transistors |
+| lowest complement below AVDD 25 us after that loss | 300 mV | 0.035 mV | tt | transistors |
+| CE current into the cell 20 us after that loss | 10 nA | 0.0499 nA | tt | transistors |
+| zero of VOUT - VOUT_REF, move from 0 to 85 C, input-referred | 2 nA | 0.0606 nA | ff | transistors |
 | S&H zero move from 0 to 85 C | -0.15 to 0.15 mV | under 0.001 mV | ff | transistors |
 | level shifter delay into 50 fF | 3 ns | 2.38 ns | ss, AVDD 3.0 V | transistors |
 | level shifter swing | 99 % min | 100 % | tt, AVDD 3.0 V | transistors |
@@ -114,8 +116,8 @@ with the supply monitor.
 | level shifter outb below AVDD after DVDD is lost | 300 mV | under 0.001 mV | tt, AVDD 3.0 V | transistors |
 | level shifter out after an AVDD ramp without DVDD | 300 mV | 0.0105 mV | ff, AVDD 3.6 V | transistors |
 | level shifter outb below AVDD after that ramp | 300 mV | 0.306 mV | ss, AVDD 3.6 V | transistors |
-| ripple at CE and RE | 42 uV | 13.3 uV | ff | transistors |
-| ripple at WE | 31 uV | 26.1 uV | ss | transistors |
+| ripple at CE and RE | 42 uV | 26.6 uV | ff | transistors |
+| ripple at WE | 31 uV | 27.0 uV | ss | transistors |
 | S&H gain | 0.97 min | 0.9986 | ss | transistors |
 | S&H gain flatness | 0.1 % | 0.0473 % | ss | transistors |
 | sequencer testbench failures | 0 | 0 | RTL | Icarus |
@@ -133,7 +135,7 @@ mismatch samples at tt, is reported without a limit and reads -2.54 to
 3.02 mV.
 
 The stretch rows read as follows. The noise estimate misses 60 pA at every
-corner (108.6 to 131.2 pA). The channel error at Cdl 100 pF reads
+corner (109.4 to 132.6 pA). The channel error at Cdl 100 pF reads
 0.18 %FS at tt against 0.5 %FS, and at 10 nF it reads 25.6 %FS, because
 each reset disturbance relaxes with Rs Cdl = 10 us (records of commit
 aff21e5).
@@ -145,15 +147,15 @@ run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
 LVS. The channel's configuration holds the other three planted faults: a
 start-up device left out of the bias, the non-overlap of SH and RST removed
 from the sequencer, and the summing resistors R1 and R2 drawn ten times too
-long, which the model's noise catches at 183.6 to 204.9 pA over the
+long, which the model's noise catches at 184.0 to 205.7 pA over the
 corners.
 
 The DVDD current with PD asserted, reported without a limit, is at least
-1.9 to 4.4 uA with CLK running and the sequencer as its synthesised kit
+2.2 to 4.8 uA with CLK running and the sequencer as its synthesised kit
 cells, because PD resets the flip-flops but does not stop their clock. These
 are lower bounds, because the power-down deck integrates with gear and
 steps of up to 100 ns, which under-read the charge of the clock edges. With CLK
-stopped it is 2.0 nA at ss to 1.29 uA at ff. The conversion gain in the
+stopped it is 2.0 nA at ss to 1.26 uA at ff. The conversion gain in the
 channel record was -0.756 mV/nA at tt, -0.687 at ss and -0.838 at ff,
 because Cint follows the capacitor corner. Each window that holds a corner
 of the command, and the next window after it, are settling conversions,
@@ -244,12 +246,14 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 3,390 s (57 minutes) in the clean-clone CI run of commit
-d0c84d1 on 8 cores, and the whole of `.ci/run` 3,391 s. That is within the
+`make check` took 2,898 s (48 minutes) in the clean-clone CI run of commit
+42503f1 on 8 cores, and the whole of `.ci/run` 2,900 s. That is within the
 120 minutes that CI allows and over the 30 minutes that it aims at. The
-channel's rows took 2,941 s and its three planted faults 427 s after them.
-The core's configuration ran beside them and took 90 s for its rows. At
-commit c34e3b1, before the safe-state, supply-monitor and output-zero
+channel's rows took 2,584 s and its three planted faults 292 s after them.
+The core's configuration ran beside them and took 72 s for its rows, and
+the crossings' three wake-up runs, one after another on one core, 1,696 s.
+The clean-clone CI run of commit d0c84d1 took 3,390 s for `make check`, and
+at commit c34e3b1, before the safe-state, supply-monitor and output-zero
 benches, `make check` took 2,782 s.
 
 On the same machine `make check` at commit c6383f1 took 2,880 s, and the
