@@ -185,9 +185,12 @@ A window comparator on the integrator output trips when it moves beyond the
 trip level from VREF. The sequencer then returns the readout to its reset
 state, where the integrator holds WE at VREF in unity gain, until the next
 RST-opening tick after the over-range has gone. VALID stays low for every
-conversion that saw over-range and returns after two clean conversions, as
-at wake-up. The current at which the integrator reaches the trip by S2 is
-given under Over-range current.
+conversion that saw over-range, except when the over-range begins within the
+comparator synchroniser's delay before S2. It then reaches the sequencer
+after VALID has risen with that conversion, and VALID clears during it.
+VALID returns after two clean conversions, as at wake-up. The current at
+which the integrator reaches the trip by S2 is given under Over-range
+current.
 
 A fast step of E charges Cdl far faster than full scale and trips the
 over-range. With E stepped across +-0.5 V in 20 us, and after a wake-up
@@ -493,6 +496,8 @@ kT/C, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The model folds the .noise density of the potentiostat
 and the integrator, with the cell attached, through the CDS transfer
 ``|2 sin(pi f T)|^2`` at the conversion rate, and adds each switch's kT/C.
+The estimate leaves out the noise of the bias generator, because the noise
+bench feeds each block an ideal 10 uA current.
 The table is the model's, fitted by the ``model`` bench of the clean-clone
 CI run named in Sources, on the schematics with the integrator core as its
 extracted layout.

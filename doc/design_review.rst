@@ -200,13 +200,15 @@ test or run that now covers it.
      - A window comparator on the integrator output (``indigo_overflow``)
        raises ``over``. The sequencer then returns the readout to its reset
        state until the next RST-opening tick after ``over`` has gone, holds
-       SH and restarts the warm-up count, so no conversion that saw
-       over-range is VALID.
+       SH and restarts the warm-up count. An over-range that begins within
+       the synchroniser's delay before S2 reaches the sequencer after VALID
+       has risen with that conversion, and VALID clears during it.
      - Project rows ``step_cell_potential`` and ``step_held_output`` on the
        ``step`` bench at every corner in ``make records``,
        ``overflow_threshold_high`` and
        ``overflow_threshold_low`` on ``overflow_dc``, and the sequencer
-       testbench's over-range cases.
+       testbench's over-range cases. No case checks VALID for an over-range
+       that begins just before S2.
    * - L2
      - R1 = R2 = 10 kOhm alone put 18.2 nV/rtHz on RE, and the landed RE
        side read 37 nV/rtHz, which scales to 165 to 220 pA.

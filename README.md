@@ -42,7 +42,10 @@ trips a window comparator on the integrator output at about 0.65 V from
 VREF. The sequencer then returns the readout to its reset state, where the
 integrator OTA holds WE at VREF in unity gain, until the next RST-opening
 tick after the over-range has gone. VALID stays low for every conversion
-that saw over-range and returns after two clean conversions, as at wake-up.
+that saw over-range, except when the over-range begins within the comparator
+synchroniser's delay before S2. It then reaches the sequencer after VALID has
+risen with that conversion, and VALID clears during it. VALID returns after
+two clean conversions, as at wake-up.
 
 ## Results
 
@@ -79,7 +82,7 @@ with the supply monitor.
 | wake-up in a 100 us AVDD ramp, VALID while BIAS_OK or AVDD_OK is low | 0 | 0 | tt | transistors |
 | AVDD current with PD asserted | 200 nA | 24 nA | ff | transistors |
 | active AVDD current | 1.4 mA | 1.32 mA | tt | transistors |
-| noise, 1 to 100 Hz, estimate | 150 pA | 133 pA | ff | model |
+| noise, 1 to 100 Hz, estimate without the bias generator's noise | 150 pA | 133 pA | ff | model |
 | model's gain against the transistors' | 1 % | 0.241 % | ss | model and transistors |
 | RE buffer phase margin | 50 deg min | 70.9 deg | ff | transistors |
 | integrator phase margin, CE from the potentiostat | 50 deg min | 73.5 deg | ff, Cdl 100 pF, in reset | transistors |
