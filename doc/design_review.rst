@@ -200,9 +200,9 @@ test or run that now covers it.
      - A window comparator on the integrator output (``indigo_overflow``)
        raises ``over``. The sequencer then returns the readout to its reset
        state until the next RST-opening tick after ``over`` has gone, holds
-       SH and restarts the warm-up count. An over-range that begins within
-       the synchroniser's delay before S2 reaches the sequencer after VALID
-       has risen with that conversion, and VALID clears during it.
+       SH and restarts the warm-up count. VALID still rises with a
+       conversion whose over-range begins just before S2 (datasheet,
+       Over-range and recovery).
      - Project rows ``step_cell_potential`` and ``step_held_output`` on the
        ``step`` bench at every corner in ``make records``,
        ``overflow_threshold_high`` and
