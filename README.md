@@ -249,13 +249,15 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 2,898 s (48 minutes) in the clean-clone CI run of commit
-42503f1 on 8 cores, and the whole of `.ci/run` 2,900 s. That is within the
+`make check` took 3,986 s (66 minutes) in the clean-clone CI run of commit
+6263977 on 8 cores, and the whole of `.ci/run` 3,988 s. That is within the
 120 minutes that CI allows and over the 30 minutes that it aims at. The
-channel's rows took 2,584 s and its three planted faults 292 s after them.
-The core's configuration ran beside them and took 72 s for its rows, and
-the crossings' three wake-up runs, one after another on one core, 1,696 s.
-The clean-clone CI run of commit d0c84d1 took 3,390 s for `make check`, and
+channel's rows took 3,609 s and its three planted faults 347 s after them.
+The core's configuration ran beside them and took 105 s for its rows, and
+the crossings' three wake-up runs, one after another on one core, 2,476 s.
+The clean-clone CI run of commit 42503f1, on the same circuits and benches
+in an earlier session, took 2,898 s for `make check`. The
+clean-clone CI run of commit d0c84d1 took 3,390 s for `make check`, and
 at commit c34e3b1, before the safe-state, supply-monitor and output-zero
 benches, `make check` took 2,782 s.
 
