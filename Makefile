@@ -36,8 +36,10 @@ $(CORE_GDS): layout/indigo_integrator_core.py
 
 layout: $(CORE_GDS)
 
+# the kit's deck through signoff, then latch-up rule LU.b for every part of the N+ active
 drc: layout
 	signoff run $(CORE_CONFIG) --only drc
+	$(PYTHON_EXE) layout/latchup.py $(CORE_GDS)
 
 lvs: layout
 	signoff run $(CORE_CONFIG) --only lvs

@@ -575,8 +575,8 @@ record is a model figure.
 Area
 ----
 
-The integrator core is drawn and measures 263.4 um by 296.0 um
-(78,005 um², ``signoff run signoff/indigo_integrator_core.toml``). The
+The integrator core is drawn and measures 267.4 um by 296.1 um
+(79,189 um², ``signoff run signoff/indigo_integrator_core.toml``). The
 sequencer, placed and routed by the ``flow`` bench of the CI run named in
 Sources, holds 188 kit cells of 3,204 um² on an 18,148 um² die at 33%
 utilisation (the flow's final report). The other blocks are not

@@ -543,6 +543,21 @@ The open-loop gain read 1.2 dB at ff in reset.
    now starts each copy at its level, and the same runs read 111.4 dB. The
    figure is held to no row.
 
+The long fingers lay up to 34.3 um from a substrate tie.
+   In rows N3 and N4 the guard ring was the only substrate tie, and parts of
+   the 50 um fingers of the input pair, and of the sink and tail units next
+   to it, lay too far from it for latch-up rule LU.b, which allows 20 um.
+   ``layout/latchup.py`` finds 12 such parts in that layout, the farthest
+   34.3 um from a tie, while the kit's deck in the drc check of ``signoff
+   run signoff/indigo_integrator_core.toml`` passed it, since it judges each
+   N+ active region as a whole. A substrate tie column now stands on each
+   side of the input pair's group in both rows, and the farthest part lies
+   14.1 um from a tie. The core is 4.0 um wider (79,189 um²), the wiring
+   capacitance of the pex check rose from 2,040 to 2,059 fF, and the core's
+   phase margin stays at 73.5 deg (ff, Cdl 100 pF, in reset), both from
+   that signoff run on the extracted layout.
+
+
 Bias, level shifter and sample-and-hold
 ---------------------------------------
 

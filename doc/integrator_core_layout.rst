@@ -4,8 +4,8 @@ Integrator core layout
 The integrator core (``indigo_integrator_core``) is the one drawn block of the
 channel. It is drawn by ``layout/indigo_integrator_core.py`` with klayout.db
 on the PCells of the IHP SG13G2 PDK, and ``make layout`` writes it to
-``build/gds/indigo_integrator_core.gds``. The cell measures 263.4 um by
-296.0 um (78,005 um²). The transistors are placed in rows on the left, the
+``build/gds/indigo_integrator_core.gds``. The cell measures 267.4 um by
+296.1 um (79,189 um²). The transistors are placed in rows on the left, the
 capacitor array on the right, and a column of vertical Metal3 spines, one for
 each net, runs between them. Every row and every channel of the array
 connects to the spines only.
@@ -28,7 +28,12 @@ tracks below the row. Each row has one track for each of its nets, and the
 tracks run to the spines. A guard ring encloses every row (ptap1 around the
 NMOS rows, ntap1 around the PMOS rows) and is tied to the rail track where
 that track crosses its right side. The PMOS rows share one n-well at avdd,
-and the NMOS bulk is the substrate at vss.
+and the NMOS bulk is the substrate at vss. Rows N3 and N4 also have a
+substrate tie column on each side of the input pair's group, from the bottom
+of the ring to its top. Without them, parts of the long fingers of the input
+pair, and of the sink and tail units next to it, would lie more than 20 um
+from a substrate tie, which latch-up rule LU.b forbids. The columns stand at the same places in
+both rows, symmetric about the axis.
 
 The rows are aligned on one vertical axis. The axis runs between the two
 input pair units of N3 and N4 and between the two middle references of P1,
@@ -150,6 +155,11 @@ The checks below come from ``signoff run signoff/indigo_integrator_core.toml``
 on the layout as committed, which ended in ``SIGNOFF PASS`` (lock, lef,
 rebuilt and goals not applicable). The phase margin is simulated on the
 extracted core, with the CDS amplifier's schematic as the bench's load.
+The kit's deck, which the drc check runs, judges LU.b on each N+ active
+region as a whole and passes a region that comes within 20 um of a tie
+anywhere. ``make drc`` therefore also runs ``layout/latchup.py``, which
+measures every part of the N+ active, and the pytest suite runs it on the
+core and on a copy with the tie columns left out, which it must catch.
 
 .. list-table::
    :header-rows: 1
@@ -159,18 +169,21 @@ extracted core, with the CDS amplifier's schematic as the bench's load.
    * - drc
      - no violation in the kit's KLayout deck (density and antenna rules are
        not run)
+   * - LU.b for every part of the N+ active (``make drc``)
+     - no part of the N+ active outside the n-well is more than 20 um from a
+       substrate tie (``layout/latchup.py``)
    * - lvs
      - 68 devices and 15 ports match
    * - pex
-     - 2,040 fF of wiring capacitance, no resistors
+     - 2,059 fF of wiring capacitance, no resistors
    * - integrator_core_phase_margin
      - at least 73.5 deg (limit 50), worst at ff with Cdl 100 pF in reset.
-       The worst is 74.2 deg at tt and 75.5 deg at ss, and the 18 values
+       The worst is 74.2 deg at tt and 75.4 deg at ss, and the 18 values
        reach 78.0 deg
    * - cint_unit_open fault
      - caught by lvs (one cap_cmim bottom plate on a net of its own)
    * - CELL.area_um2
-     - 78,005 um²
+     - 79,189 um²
 
 The extraction replaces the schematic's estimated wire loads. Its
 capacitance from each of those nets to vss compares with the estimates as
@@ -185,27 +198,28 @@ follows.
      - Extracted in total (fF)
    * - we
      - 60
-     - 189
-     - 326
+     - 190
+     - 328
    * - int_fb
      - 120
      - 122
-     - 288
+     - 289
    * - cin_left
      - 40
      - 47
-     - 127
+     - 128
    * - x
      - 50
      - 32
-     - 148
+     - 149
    * - cds_out
      - 80
      - 29
-     - 131
+     - 132
 
 The total includes the coupling to every other net. The largest couplings
 are we to int_fb (76 fF), which adds 1% to Cint, and int_fb to x (45 fF).
 Both are linear, and the linearity bench on the extracted core at tt reads
-0.0040 %FS with a conversion gain of -0.761 mV/nA (``signoff sim
-signoff/indigo_redox.toml linearity --corner tt``).
+0.0053 %FS with a conversion gain of -0.761 mV/nA (``signoff sim
+signoff/indigo_redox.toml linearity --corner tt``, ``make pex-sim``, on the
+layout with its substrate tie columns).

@@ -59,9 +59,13 @@ def shapes_of(cell, name):
 # device rows
 # Each unit is (finger width, length, fingers, drain, gate, source). Strips alternate
 # source and drain from the left. Units tied wholly to the rail are layout dummies.
-# AXIS marks the gap that sits on the common vertical axis of the rows.
+# AXIS marks the gap that sits on the common vertical axis of the rows. TIE marks a
+# substrate tie column across the row, from the guard ring's bottom side to its top, where a
+# row's fingers are so long and its units so many that the ring alone would leave parts of
+# N+ active more than 20 um from a substrate tie (latch-up rule LU.b).
 
 AXIS = None
+TIE = "tie"
 
 
 def unit(width, length, fingers, drain, gate, source):
@@ -141,14 +145,14 @@ NMOS_ROWS = [
      unit(2, 3.5, 1, "ncasc_mid", "ncasc_bias", "vss"),
      dummy(2, 3.5, 1, "vss")],
 
-    [dummy(25, 3, 1, "vss")] + pattern("abba", sink_left, sink_right) + [dummy(25, 3, 1, "vss")]
+    [dummy(25, 3, 1, "vss")] + pattern("abba", sink_left, sink_right) + [dummy(25, 3, 1, "vss"), TIE]
     + [dummy(50, 2, 1, "vss"), pair_left, AXIS, pair_right, dummy(50, 2, 1, "vss")]
-    + [dummy(30, 0.6, 1, "vss")] + pattern("abba", casc_left, casc_right) + [dummy(30, 0.6, 1, "vss")],
+    + [TIE, dummy(30, 0.6, 1, "vss")] + pattern("abba", casc_left, casc_right) + [dummy(30, 0.6, 1, "vss")],
 
     [dummy(17.5, 1, 1, "vss"), tail, tail, unit(4, 1, 1, "tail_feed", "tail_feed", "vss"),
-     unit(4, 1, 1, "pcasc_bias", "tail_feed", "vss"), tail, tail, dummy(17.5, 1, 1, "vss")]
+     unit(4, 1, 1, "pcasc_bias", "tail_feed", "vss"), tail, tail, dummy(17.5, 1, 1, "vss"), TIE]
     + [dummy(50, 2, 1, "vss"), pair_right, AXIS, pair_left, dummy(50, 2, 1, "vss")]
-    + [dummy(25, 1, 1, "vss")] + pattern("ab", ncasc_left, ncasc_right)
+    + [TIE, dummy(25, 1, 1, "vss")] + pattern("ab", ncasc_left, ncasc_right)
     + [unit(15, 1, 1, "ncasc_bias", "ncasc_bias", "ncasc_mid")]
     + pattern("ba", ncasc_left, ncasc_right) + [dummy(25, 1, 1, "vss")],
 ]
@@ -183,12 +187,17 @@ def cell_width(cell):
 
 def row_plan(units, kind):
     device = "pmosHV" if kind == "p" else "nmosHV"
-    devices, cells, offsets = [], [], []
+    devices, cells, offsets, ties = [], [], [], []
     axis = None
     x = 0.0
     for item in units:
         if item is AXIS:
             axis = x - UNIT_GAP / 2
+            continue
+        if item == TIE:
+            # a column as wide as the ring's sides, with the ring's clearance to the units
+            ties.append(x)
+            x += RING_WIDTH + UNIT_GAP
             continue
         width, length, fingers, *_ = item
         # the PCell's w is the total over all fingers, so the finger width is multiplied out here
@@ -198,12 +207,12 @@ def row_plan(units, kind):
         offsets.append(x)
         x += cell_width(cell) + UNIT_GAP
     span = x - UNIT_GAP
-    return devices, cells, offsets, span / 2 if axis is None else axis, span
+    return devices, cells, offsets, ties, span / 2 if axis is None else axis, span
 
 
 def draw_row(units, kind, bottom):
     rail = "avdd" if kind == "p" else "vss"
-    units, cells, offsets, axis, span = row_plan(units, kind)
+    units, cells, offsets, ties, axis, span = row_plan(units, kind)
     height = max(width for width, *_ in units)
     gate_nets = sorted({gate for _, _, _, _, gate, _ in units})
     strip_nets = sorted({net for _, _, _, drain, _, source in units for net in (drain, source)})
@@ -274,6 +283,9 @@ def draw_row(units, kind, bottom):
     place(pcell(tap, w=um(outer), l=um(RING_WIDTH)), left, ring_high - RING_WIDTH)
     place(pcell(tap, w=um(RING_WIDTH), l=um(inner)), left, ring_low + RING_WIDTH)
     place(pcell(tap, w=um(RING_WIDTH), l=um(inner)), right - RING_WIDTH, ring_low + RING_WIDTH)
+    for tie in ties:
+        place(pcell(tap, w=um(RING_WIDTH), l=um(inner)), origin + tie, ring_low + RING_WIDTH)
+        box("metal1", origin + tie + 0.08, ring_low + 0.16, origin + tie + 0.92, ring_high - 0.16)
     box("metal1", left + 0.08, ring_low + 0.16, right - 0.08, ring_low + 0.84)
     box("metal1", left + 0.08, ring_high - 0.84, right - 0.08, ring_high - 0.16)
     box("metal1", left + 0.08, ring_low + 0.16, left + 0.92, ring_high - 0.16)
@@ -290,7 +302,7 @@ def draw_row(units, kind, bottom):
 # spines
 PORTS = ["avdd", "vss", "vref", "we", "int_out", "int_fb", "x", "cds_out",
          "rst", "rstb", "park", "parkb", "az", "azb", "ib"]
-row_nets = {net for units in PMOS_ROWS + NMOS_ROWS for item in units if item is not AXIS for net in item[3:]}
+row_nets = {net for units in PMOS_ROWS + NMOS_ROWS for item in units if item not in (AXIS, TIE) for net in item[3:]}
 NETS = PORTS + sorted(row_nets - set(PORTS))
 SPINE_PITCH = 1.2
 SPINE_WIDTH = 0.5

@@ -143,11 +143,17 @@ corner (109.4 to 132.6 pA). The channel error at Cdl 100 pF reads
 each reset disturbance relaxes with Rs Cdl = 10 us (records of commit
 aff21e5).
 
-The drawn integrator core measures 263.4 um by 296.0 um (78,005 um²,
-`indigo_integrator_core.area_um2`), and its configuration,
-`signoff/indigo_integrator_core.toml`, ended in `SIGNOFF PASS` in the same
-run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
-LVS. The channel's configuration holds the other three planted faults: a
+The integrator core's configuration, `signoff/indigo_integrator_core.toml`,
+ended in `SIGNOFF PASS` in the CI run of 42503f1: DRC clean, LVS matched,
+extracted, and the planted Cint fault caught by LVS. That run predates the
+core's substrate tie columns (Integrator core layout, Transistor rows). With
+them the core measures 267.4 um by 296.1 um (79,189 um²,
+`indigo_integrator_core.area_um2`), and the configuration run alone again
+ends in `SIGNOFF PASS` with the same phase margin. `make drc` also runs
+`layout/latchup.py`, which finds no part of the N+ active more than 20 um
+from a substrate tie (latch-up rule LU.b).
+
+The channel's configuration holds the other three planted faults: a
 start-up device left out of the bias, the non-overlap of SH and RST removed
 from the sequencer, and the summing resistors R1 and R2 drawn ten times too
 long, which the model's noise catches at 184.0 to 205.7 pA over the
@@ -200,8 +206,10 @@ Two commands do all the set-up on a fresh machine:
 `make build` compiles the sequencer RTL for ngspice's d_cosim, synthesises
 it with the flow's own synthesis step into kit cells for the power-down
 bench, and draws the integrator core. `make layout` draws the core alone,
-`make drc` and `make lvs` check it, `make pex-sim` runs the linearity bench
-on its extracted netlist at tt, and `make plot` redraws its image.
+`make drc` runs signoff's DRC on it and the latch-up check of every part of
+its N+ active (`layout/latchup.py`), `make lvs` compares it, `make pex-sim`
+runs the linearity bench on its extracted netlist at tt, and `make plot`
+redraws its image.
 `make corners` runs every row of the channel's configuration at its corners,
 and `make mismatch` the 30-sample run of the cell potential. `make logic`
 runs the sequencer testbench, the Icarus reset test and the OpenROAD flow,
@@ -241,7 +249,7 @@ what is not met.
 | OpenROAD flow scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the sequencer's synthesis, place and route and timing |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | hv MOS, rppd, cap_cmim, cparasitic, the standard cells and their Liberty |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | the measurement code, the model, the plots and their tests |
-| KLayout Python module (`$PYTHON_EXE`) | draws the integrator core from the PDK's PCells, and its image |
+| KLayout Python module (`$PYTHON_EXE`) | draws the integrator core from the PDK's PCells, and its image, and measures each part of its N+ active from the substrate ties for latch-up rule LU.b |
 | Magic, netgen and KLayout DRC | the core's extraction, LVS and DRC, run by signoff |
 
 `.ci/run` installs the Python packages from `requirements.txt` and checks
