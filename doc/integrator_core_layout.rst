@@ -32,8 +32,8 @@ and the NMOS bulk is the substrate at vss. Rows N3 and N4 also have a
 substrate tie column on each side of the input pair's group, from the bottom
 of the ring to its top. Without them, parts of the long fingers of the input
 pair, and of the sink and tail units next to it, would lie more than 20 um
-from a substrate tie, which latch-up rule LU.b forbids. The columns stand at the same places in
-both rows, symmetric about the axis.
+from a substrate tie, which latch-up rule LU.b forbids. The columns stand at
+the same places in both rows, symmetric about the axis.
 
 The rows are aligned on one vertical axis. The axis runs between the two
 input pair units of N3 and N4 and between the two middle references of P1,
