@@ -59,8 +59,9 @@ xreplica_pins vsrc vref randles_replica
 
 * KLU took 12 to 23% less time on the channel and memory decks, same memory figure (design notes);
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* at the default abstol of 1 pA runs stopped with timestep too small at start-up events (design notes)
-.options method=gear reltol=1e-3 klu abstol=1e-10
+* abstol 10 pA: at the default 1 pA runs stopped with timestep too small at start-up events, and
+* at 100 pA the ss runs stopped 3.24 us in, as the CDS amplifier started (design notes)
+.options method=gear reltol=1e-3 klu abstol=1e-11
 .control
 set num_threads=1
 set xtrtol=7

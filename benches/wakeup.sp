@@ -47,8 +47,9 @@ cvout_ref vout_ref 0 5p
 xreplica vsrc_source vref_source randles_replica
 
 * steps may reach 100 ns between edges, each edge being a breakpoint
-* no KLU: with it the ss run stopped with timestep too small as the CDS amplifier started (design notes)
-.options method=gear reltol=1e-3 rshunt=1e12 abstol=1e-10
+* KLU: without it the ff run stopped with timestep too small 1.8 us after the second PD release,
+* at 100 pA, and the ss run 4.3 us in at 10 pA (design notes)
+.options method=gear reltol=1e-3 klu rshunt=1e12 abstol=1e-10
 * without the 1 Tohm shunts the ss run stopped with timestep too small as the bias started,
 * at reltol 1e-3 and at 1e-4 (design notes)
 .control

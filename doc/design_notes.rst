@@ -1119,7 +1119,25 @@ The wake-up deck stopped at ss as the CDS amplifier started.
    (clean-clone CI run of commit 814bee2). With KLU at reltol 1e-4 the ff
    run stopped 7.19 us in. Without KLU, at 100 pA, every run went through
    at tt, ss, ff and ff_wcs (``signoff sim`` of both configurations), and
-   the wake-up deck now runs without KLU.
+   the wake-up deck ran without KLU until the core's tie columns (below).
+
+The core's tie columns stopped the ripple and wake-up decks.
+   With the substrate tie columns in the extracted core, the clean-clone CI
+   run of commit 8152c65 lost the four ``ripple`` runs at ss, which stopped
+   with "timestep too small" 3.24 us in, as the CDS amplifier started, and
+   the ``wakeup`` run at ff, which stopped 1.8 us after its second PD
+   release. Run by hand to 6 us, the ripple run at ss went through without
+   KLU, at reltol 1e-4 and at abstol 1 nA and 10 pA, and stopped at the same
+   instant with 1 Tohm shunts and with itl4 = 100. At 10 pA, ``signoff sim
+   signoff/indigo_redox.toml ripple`` went through at every corner and phase
+   and read a worst shift of 1.11 nA (ff, phase 0), and the ripple deck runs
+   at 10 pA. Run by hand to 95 us, the wake-up at ff went through with KLU
+   and at 10 pA, and stopped with itl4 = 100 and 45 us in at reltol 1e-4.
+   At 10 pA, ``signoff sim`` of ``wakeup`` went through at tt and ff and
+   stopped 4.3 us in at ss. With KLU at 100 pA, run by hand over the whole
+   deck, it went through at tt, ss, ff and the three ff_wcs runs of the
+   crossings, and so did 30 pA without KLU at ss and ff. The wake-up deck
+   runs with KLU at 100 pA.
 
 The ramp wake-up stopped again 89.4 us in.
    With the one-unit bias filter, the 100 us ramp of ``wakeup_ramp`` at tt
