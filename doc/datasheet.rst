@@ -269,7 +269,7 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - Source
    * - AVDD current, DVDD absent
      - 200 nA
-     - 2.4 nA at ss, 5.7 nA at tt, 31.2 nA at ff
+     - 2.4 nA at ss, 5.7 nA at tt, 31.3 nA at ff
      - transistors
    * - highest enable, DVDD absent
      - 300 mV
@@ -285,11 +285,11 @@ the figures below (``dvdd_absent`` at every corner, ``dvdd_loss`` at tt
      - transistors
    * - AVDD current 20 us after DVDD is lost while converting
      - 200 nA
-     - 76.5 nA at tt
+     - 77.2 nA at tt
      - transistors
    * - CE current into the cell, the same moment
      - 10 nA
-     - 0.050 nA at tt
+     - 0.043 nA at tt
      - transistors
 
 Output zero
@@ -310,11 +310,11 @@ gate on VREF. The replica adds 12.5 uA to the AVDD current.
      - Source
    * - zero of VOUT - VOUT_REF, readout at zero current with ripple, 0 and 85 C
      - none
-     - 0.56 to 0.69 mV over the corners
+     - 0.58 to 0.71 mV over the corners
      - transistors
    * - move of that zero from 0 to 85 C, referred to the input
      - 2 nA
-     - 0.020 nA at tt, 0.0015 nA at ss, 0.061 nA at ff
+     - 0.024 nA at tt, 0.0024 nA at ss, 0.066 nA at ff
      - transistors
    * - follower pair offset, 30 mismatch samples at tt
      - none
@@ -363,10 +363,10 @@ not a limit.
      - 0.6917
      - 0.24%
    * - ff
-     - 7.341
+     - 7.342
      - 0.8583
      - 0.8423
-     - 0.8438
+     - 0.8437
      - 0.17%
 
 The plot shows the held output and its error against each corner's
@@ -474,7 +474,7 @@ Current and power
      - all
      - transistors, the power-down record
    * - DVDD with PD asserted, CLK running
-     - at least 2,501 nA at tt, 2,173 nA at ss, 4,807 nA at ff
+     - at least 2,503 nA at tt, 2,199 nA at ss, 4,865 nA at ff
      - all
      - transistors, the sequencer as its synthesised kit cells; lower
        bounds, because the deck integrates with gear and steps of up to
@@ -518,8 +518,8 @@ extracted layout.
      - 32.2
    * - ss
      - 109.4
-     - 98.8
-     - 24.0
+     - 98.7
+     - 23.9
      - 31.0
    * - ff
      - 132.6
@@ -538,10 +538,10 @@ Supply ripple
 -------------
 
 A 30 mVpp, 3.3 MHz square with 1 ns edges on AVDD, through 1 Ohm and 1 nH,
-shifts the output at 100 nA by at most 1.10 nA (ff, ripple phase 0,
+shifts the output at 100 nA by at most 1.11 nA (ff, ripple phase 0,
 transistors). Each locked ripple phase runs four gated segments a sixteenth
 of a period apart, so each corner is sampled at 16 phases. The model's
-shift, 0.79 to 1.02 nA over the corners, takes only the ripple at RE and WE
+shift, 0.82 to 1.04 nA over the corners, takes only the ripple at RE and WE
 through the cell and reads below the transistors.
 
 .. image:: plots/ripple.png
@@ -563,11 +563,11 @@ Cyclic voltammetry on the model
 Randles cell (Rs 1 kOhm, Cdl 1 nF, Rct 1 MOhm) with a reversible
 surface-bound couple at E0 = 0 V whose peak is 250 nA, at 100 kHz, which is
 2,000,000 conversions at tt. Each conversion is read back with the model's
-own gain. The largest error against the cell's own current is 0.179 %FS,
-the model's worst ripple shift of 0.91 nA. The model's noise, drawn white
-from conversion to conversion and scaled to its in-band estimate, is
-2.66 nA rms a conversion and 120 pA rms in 1 to 100 Hz in the record. The
-record is a model figure.
+own gain. The largest error against the cell's own current is 0.184 %FS
+(0.92 nA), close to the model's worst ripple shift at tt of 0.93 nA. The
+model's noise, drawn white from conversion to conversion and scaled to its
+in-band estimate, is 2.66 nA rms a conversion and 120 pA rms in 1 to 100 Hz
+in the record. The record is a model figure.
 
 .. image:: plots/cv_record.png
    :width: 80%
@@ -600,7 +600,7 @@ Sources
    * - Source
      - Run
    * - transistors
-     - the clean-clone CI run of commit 42503f1 (``.ci/run``, ``signoff run
+     - the clean-clone CI run of commit 5cf84be (``.ci/run``, ``signoff run
        signoff/indigo_redox.toml``), with the integrator core as its
        extracted layout and every other block as its schematic
    * - drawn core

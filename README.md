@@ -34,7 +34,7 @@ bias left on, and the wake-up runs again once both are back. With PD high
 or DVDD absent every switch is open, CE is high impedance and the bias and
 the monitor are off: each level shifter drives its enable low and its
 complement high within 3.2 us of the fall of DVDD (`level_shifter` in the
-clean-clone CI run of commit 42503f1, on the schematic at every corner and at
+clean-clone CI run of commit 5cf84be, on the schematic at every corner and at
 AVDD 3.0 and 3.6 V).
 
 A current beyond full scale, such as the Cdl charge of a fast step of E,
@@ -51,7 +51,7 @@ two clean conversions, as at wake-up.
 
 The figures below are the worst over the corners (tt 3.3 V 27 C, ss 3.0 V
 0 C with wcs passives, ff 3.6 V 85 C with bcs passives), from the
-clean-clone CI run of commit 42503f1 on 2026-12-25 (`.ci/run`, which runs
+clean-clone CI run of commit 5cf84be on 2026-12-26 (`.ci/run`, which runs
 `make check`). Every analog block is transistors. The integrator core is
 its extracted layout, which Magic extracts from
 `build/gds/indigo_integrator_core.gds`, and every other block is its
@@ -66,19 +66,19 @@ with the supply monitor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| channel_typ, triangle record | 0.5 %FS | 0.0238 %FS | tt | transistors |
-| channel, +-500 nA with ripple | 0.5 %FS | 0.0197 %FS | ss | transistors |
-| linearity, readout wrapper | 0.5 %FS | 0.0110 %FS | ss | transistors |
-| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.10 nA | ff, ripple phase 0 | transistors |
+| channel_typ, triangle record | 0.5 %FS | 0.0230 %FS | tt | transistors |
+| channel, +-500 nA with ripple | 0.5 %FS | 0.0194 %FS | ss | transistors |
+| linearity, readout wrapper | 0.5 %FS | 0.0102 %FS | ss | transistors |
+| supply rejection at 100 nA, 16 phases | 2.5 nA | 1.11 nA | ff, ripple phase 0 | transistors |
 | cell potential error | 15 mV | 0.721 mV | ss | transistors |
-| cell potential error, 30 mismatch samples | 15 mV | 3.52 mV | tt, sample 16 | transistors |
-| potentiostat loop phase margin | 50 deg min | 74.9 deg | ff, Cdl 1 nF, in reset | transistors |
+| cell potential error, 30 mismatch samples | 15 mV | 3.62 mV | tt, sample 2 | transistors |
+| potentiostat loop phase margin | 50 deg min | 74.8 deg | ff, Cdl 1 nF, in reset | transistors |
 | wake-up, PD release to VALID | 50 us | 46.2 us | ss | transistors |
 | wake-up, first held output | 1 %FS | 0.136 %FS | ss | transistors |
 | wake-up at ff with wcs passives, PD release to VALID | 50 us | 46.2 us | ff_wcs | transistors |
 | wake-up at ff with wcs passives, first held output | 1 %FS | 0.341 %FS | ff_wcs, E = -0.5 V first | transistors |
 | wake-up in a 100 us AVDD ramp, AVDD in range to VALID | 50 us | 29.8 us | tt | transistors |
-| wake-up in a 100 us AVDD ramp, first held output | 1 %FS | 0.0193 %FS | tt | transistors |
+| wake-up in a 100 us AVDD ramp, first held output | 1 %FS | 0.0192 %FS | tt | transistors |
 | wake-up in a 100 us AVDD ramp, VALID while BIAS_OK or AVDD_OK is low | 0 | 0 | tt | transistors |
 | AVDD current with PD asserted | 200 nA | 24 nA | ff | transistors |
 | active AVDD current | 1.4 mA | 1.32 mA | tt | transistors |
@@ -102,16 +102,16 @@ with the supply monitor.
 | supply monitor current, off | 10 nA | 0.0591 nA | ff | transistors |
 | BIAS_EN to AVDD_OK with AVDD in range | 3 us | 0.506 us | ss | transistors |
 | highest AVDD_OK with AVDD under the trip | 0.1 V | under 0.001 V | ss | transistors |
-| AVDD current, DVDD absent | 200 nA | 31.2 nA | ff | transistors |
+| AVDD current, DVDD absent | 200 nA | 31.3 nA | ff | transistors |
 | highest enable, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
 | lowest complement below AVDD, DVDD absent | 300 mV | under 0.001 mV | ff | transistors |
 | CE pin current, CE at VREF +-0.5 V, DVDD absent | 10 nA | 0.466 nA | ff | transistors |
 | VALID before DVDD is removed while converting | 0.6 V min | 1.20 V | tt | transistors |
-| AVDD current 20 us after DVDD is lost while converting | 200 nA | 76.5 nA | tt | transistors |
+| AVDD current 20 us after DVDD is lost while converting | 200 nA | 77.2 nA | tt | transistors |
 | highest enable 25 us after that loss | 300 mV | under 0.001 mV | tt | transistors |
 | lowest complement below AVDD 25 us after that loss | 300 mV | 0.035 mV | tt | transistors |
-| CE current into the cell 20 us after that loss | 10 nA | 0.0499 nA | tt | transistors |
-| zero of VOUT - VOUT_REF, move from 0 to 85 C, input-referred | 2 nA | 0.0606 nA | ff | transistors |
+| CE current into the cell 20 us after that loss | 10 nA | 0.0433 nA | tt | transistors |
+| zero of VOUT - VOUT_REF, move from 0 to 85 C, input-referred | 2 nA | 0.0664 nA | ff | transistors |
 | S&H zero move from 0 to 85 C | -0.15 to 0.15 mV | under 0.001 mV | ff | transistors |
 | level shifter delay into 50 fF | 3 ns | 2.38 ns | ss, AVDD 3.0 V | transistors |
 | level shifter swing | 99 % min | 100 % | tt, AVDD 3.0 V | transistors |
@@ -119,8 +119,8 @@ with the supply monitor.
 | level shifter outb below AVDD after DVDD is lost | 300 mV | under 0.001 mV | tt, AVDD 3.0 V | transistors |
 | level shifter out after an AVDD ramp without DVDD | 300 mV | 0.0105 mV | ff, AVDD 3.6 V | transistors |
 | level shifter outb below AVDD after that ramp | 300 mV | 0.306 mV | ss, AVDD 3.6 V | transistors |
-| ripple at CE and RE | 42 uV | 26.6 uV | ff | transistors |
-| ripple at WE | 31 uV | 27.0 uV | ss | transistors |
+| ripple at CE and RE | 42 uV | 26.7 uV | ff | transistors |
+| ripple at WE | 31 uV | 28.6 uV | ss | transistors |
 | S&H gain | 0.97 min | 0.9986 | ss | transistors |
 | S&H gain flatness | 0.1 % | 0.0473 % | ss | transistors |
 | sequencer testbench failures | 0 | 0 | RTL | Icarus |
@@ -143,15 +143,15 @@ corner (109.4 to 132.6 pA). The channel error at Cdl 100 pF reads
 each reset disturbance relaxes with Rs Cdl = 10 us (records of commit
 aff21e5).
 
-The integrator core's configuration, `signoff/indigo_integrator_core.toml`,
-ended in `SIGNOFF PASS` in the CI run of 42503f1: DRC clean, LVS matched,
-extracted, and the planted Cint fault caught by LVS. That run predates the
-core's substrate tie columns (Integrator core layout, Transistor rows). With
-them the core measures 267.4 um by 296.1 um (79,189 um²,
-`indigo_integrator_core.area_um2`), and the configuration run alone again
-ends in `SIGNOFF PASS` with the same phase margin. `make drc` also runs
-`layout/latchup.py`, which finds no part of the N+ active more than 20 um
-from a substrate tie (latch-up rule LU.b).
+The drawn integrator core measures 267.4 um by 296.1 um (79,189 um²,
+`indigo_integrator_core.area_um2`), and its configuration,
+`signoff/indigo_integrator_core.toml`, ended in `SIGNOFF PASS` in the same
+run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
+LVS. The kit's DRC deck judges latch-up rule LU.b on each N+ active region
+as a whole, so `make drc` and the pytest suite also run `layout/latchup.py`,
+which measures every part of the N+ active: none lies more than 14.1 um
+from a substrate tie, against 20 um (Integrator core layout, Transistor
+rows).
 
 The channel's configuration holds the other three planted faults: a
 start-up device left out of the bias, the non-overlap of SH and RST removed
@@ -160,7 +160,7 @@ long, which the model's noise catches at 184.0 to 205.7 pA over the
 corners.
 
 The DVDD current with PD asserted, reported without a limit, is at least
-2.2 to 4.8 uA with CLK running and the sequencer as its synthesised kit
+2.2 to 4.9 uA with CLK running and the sequencer as its synthesised kit
 cells, because PD resets the flip-flops but does not stop their clock. These
 are lower bounds, because the power-down deck integrates with gear and
 steps of up to 100 ns, which under-read the charge of the clock edges. With CLK
@@ -257,17 +257,19 @@ that the other tools are present.
 
 ## Run time
 
-`make check` took 3,986 s (66 minutes) in the clean-clone CI run of commit
-6263977 on 8 cores, and the whole of `.ci/run` 3,988 s. That is within the
-120 minutes that CI allows and over the 30 minutes that it aims at. The
-channel's rows took 3,609 s and its three planted faults 347 s after them.
-The core's configuration ran beside them and took 105 s for its rows, and
-the crossings' three wake-up runs, one after another on one core, 2,476 s.
-The clean-clone CI run of commit 42503f1, on the same circuits and benches
-in an earlier session, took 2,898 s for `make check`. The
-clean-clone CI run of commit d0c84d1 took 3,390 s for `make check`, and
-at commit c34e3b1, before the safe-state, supply-monitor and output-zero
-benches, `make check` took 2,782 s.
+`make check` took 4,477 s (75 minutes) in the clean-clone CI run of commit
+5cf84be on 8 cores, and the whole of `.ci/run` about 4,480 s. That is within
+the 120 minutes that CI allows and over the 30 minutes that it aims at. The
+channel's rows took 4,040 s and its three planted faults 403 s after them.
+The core's configuration ran beside them and took 115 s for its rows, and
+the crossings' three wake-up runs, one after another on one core, 2,547 s.
+Each ripple run at tt and ff took 6 to 30% longer there, at abstol 10 pA,
+than in the clean-clone CI run of commit 8152c65 at 100 pA, in which the
+four runs at ss stopped early and left their cores free (design notes,
+Benches). Before the core's tie columns, the clean-clone CI runs of commits
+6263977 and 42503f1 took 3,986 s and 2,898 s for `make check`, that of
+commit d0c84d1 3,390 s, and at commit c34e3b1, before the safe-state,
+supply-monitor and output-zero benches, `make check` took 2,782 s.
 
 On the same machine `make check` at commit c6383f1 took 2,880 s, and the
 clean-clone CI run of commit 53c713f, on the machine of that session, took
