@@ -147,11 +147,9 @@ The drawn integrator core measures 267.4 um by 296.1 um (79,189 um²,
 `indigo_integrator_core.area_um2`), and its configuration,
 `signoff/indigo_integrator_core.toml`, ended in `SIGNOFF PASS` in the same
 run: DRC clean, LVS matched, extracted, and the planted Cint fault caught by
-LVS. The kit's DRC deck judges latch-up rule LU.b on each N+ active region
-as a whole, so `make drc` and the pytest suite also run `layout/latchup.py`,
-which measures every part of the N+ active: none lies more than 14.1 um
-from a substrate tie, against 20 um (Integrator core layout, Transistor
-rows).
+LVS. `layout/latchup.py` finds no part of the core's N+ active more than
+14.1 um from a substrate tie, against the 20 um of latch-up rule LU.b, on
+the layout (Integrator core layout, Results).
 
 The channel's configuration holds the other three planted faults: a
 start-up device left out of the bias, the non-overlap of SH and RST removed
